@@ -1,0 +1,46 @@
+# jormash: trimmed MASH 1-1 switched-capacitor sigma-delta modulator, SKY130.
+# Every target runs from the project's root. Logs and results go to build/.
+SHELL    := /bin/bash
+CONFIG   := signoff/jormash.toml
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+
+.PHONY: all rtl test measure-tests signoff macro blocks trim pending clean
+
+all: rtl
+
+# The combiner as Icarus code for d_cosim in the whole-circuit decks.
+rtl: build/rtl/combiner.vvp
+build/rtl/combiner.vvp: rtl/combiner.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $<
+
+# What CI runs: the measurement code's tests, then the whole sign-off, then the open items.
+test: measure-tests signoff pending
+
+measure-tests:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# The main job: the macro at typical, the dc and tone benches on transistors, with their table.
+macro: rtl
+	signoff sim $(CONFIG) dc tone --corner tt
+	@cat build/signoff/jormash.sim.dc+tone/spec/table.md
+
+# Each block's own bench at typical (CORNER=ss_cold or ff_hot for the others).
+CORNER ?= tt
+blocks:
+	signoff sim $(CONFIG) comparator_blk clkgen_blk tgate_blk bias_blk stage_blk --corner $(CORNER)
+
+# Inter-stage gain from the block simulations at one corner (the model's search comes later).
+trim:
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build

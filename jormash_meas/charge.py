@@ -1,0 +1,87 @@
+"""Inter-stage gain from charge steps (architecture, "Model and trim").
+
+Each stage is an SC integrator; over one integrating phase its output moves by
+
+  stage one:  dv1 = a1u*u*Vref - a1y*y1*Vref - eps1*v1 + off1
+  stage two:  dv2 = alpha*v1 - beta*y1*Vref - gamma*y2*Vref - eps2*v2 + off2
+
+with y = +1 or -1. A record of many cycles with the inputs stepping up and down and the
+comparators toggling gives each coefficient by least squares. Stage two's normalised
+state is v2/(gamma*Vref) and stage one's error q1 enters it as -alpha*a1y/gamma*q1, so
+
+  delta = alpha*a1y/gamma - 1        (c = 1)
+
+and for the trim array alpha(code) = alpha(0) + sum over set bits of (alpha(2**i) - alpha(0)).
+"""
+
+import numpy as np
+
+from . import MeasurementError
+
+CODES = 32
+MID_CODE = 16
+BIT_CODES = (1, 2, 4, 8, 16)
+
+
+def fit(steps, columns, names):
+    """Least squares of steps on the named columns; returns ({name: coefficient}, rms residual).
+
+    Every column must vary over the record, or its coefficient is not determined.
+    """
+    steps = np.asarray(steps, dtype=float)
+    matrix = np.column_stack([np.asarray(column, dtype=float) for column in columns])
+    if matrix.shape[0] != len(steps) or len(steps) < 2 * matrix.shape[1]:
+        raise MeasurementError(f"{len(steps)} steps cannot fit {matrix.shape[1]} coefficients")
+    if not (np.isfinite(matrix).all() and np.isfinite(steps).all()):
+        raise MeasurementError("a step or a regressor is not finite")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError("the record does not excite every coefficient (a regressor is constant or repeats another)")
+    solution, *_ = np.linalg.lstsq(matrix, steps, rcond=None)
+    residual = steps - matrix @ solution
+    return dict(zip(names, map(float, solution))), float(np.sqrt(np.mean(residual**2)))
+
+
+def stage_one(dv1, u, y1, v1, vref):
+    """a1u, a1y, eps1, off1 from a stage-one record (u in full-scale units, y1 as +-1)."""
+    u, y1, v1 = (np.asarray(x, dtype=float) for x in (u, y1, v1))
+    _check_signs(y1, "y1")
+    found, rms = fit(dv1, [u * vref, -y1 * vref, -v1, np.ones_like(u)], ["a1u", "a1y", "eps1", "off1"])
+    return found, rms
+
+
+def stage_two(dv2, v1, y1, y2, v2, vref):
+    """alpha, beta, gamma, eps2, off2 from a stage-two record."""
+    v1, y1, y2, v2 = (np.asarray(x, dtype=float) for x in (v1, y1, y2, v2))
+    _check_signs(y1, "y1")
+    _check_signs(y2, "y2")
+    names = ["alpha", "beta", "gamma", "eps2", "off2"]
+    return fit(dv2, [v1, -y1 * vref, -y2 * vref, -v2, np.ones_like(v1)], names)
+
+
+def _check_signs(bits, name):
+    if not np.isin(bits, (-1.0, 1.0)).all():
+        raise MeasurementError(f"{name} must hold only +1 and -1")
+
+
+def delta(alpha, a1y, gamma):
+    if gamma == 0:
+        raise MeasurementError("gamma is zero")
+    return alpha * a1y / gamma - 1.0
+
+
+def alpha_of_codes(alpha_zero, alpha_bits):
+    """alpha for every code 0..31 by superposing the five bits' own steps.
+
+    alpha_bits maps each of 1, 2, 4, 8, 16 to alpha measured at that code alone.
+    """
+    if sorted(alpha_bits) != list(BIT_CODES):
+        raise MeasurementError(f"the bits measured are {sorted(alpha_bits)}, not {list(BIT_CODES)}")
+    weights = {code: alpha_bits[code] - alpha_zero for code in BIT_CODES}
+    return [alpha_zero + sum(weights[b] for b in BIT_CODES if code & b) for code in range(CODES)]
+
+
+def least_error_code(deltas):
+    """The code of least |delta|; a tie goes to the code nearer 16, then to the lower code."""
+    if len(deltas) != CODES:
+        raise MeasurementError(f"{len(deltas)} codes, expected {CODES}")
+    return min(range(CODES), key=lambda code: (abs(deltas[code]), abs(code - MID_CODE), code))

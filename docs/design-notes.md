@@ -1,0 +1,69 @@
+# jormash design notes
+
+Each design failure met while building the macro: what failed, its cause, its fix. Figures
+name the run that made them and whether they come from the schematic or transistors.
+
+## Benches and measurement
+
+- **Every measure printed twice, the second time as 'failed'.** `ngspice -b` runs a deck's
+  `.tran` card on its own after the `.control` section's `run`, and evaluates `.meas` cards
+  on the plot that is current at the end (a linearised one). Cause: a `.tran` card beside a
+  control section. Fix: whole-circuit decks put `tran` inside `.control`, take their numbers
+  through `.csparam`, and measure with control-mode `meas`.
+- **The SNDR test that doubles the amplitude read 8.1 dB, not 6.** Two records with their own
+  noise draws: 29 in-band noise bins scatter by about 0.8 dB each. Fix: the test holds the
+  noise record fixed and scales the tone alone.
+- **The whole-circuit decks ran four times slower with the combiner in them.** ngspice sets
+  trtol to 1 as soon as a deck holds an XSPICE device (the combiner's d_cosim and its bridges):
+  the dc deck took 8.3 minutes for 295 cycles at tt against about 2.4 without that. Overriding it
+  (`set xtrtol=7`) was tried and dropped: the windowed mean at u = 0.3 moved from 0.30005 to
+  0.32214 (dc bench, tt, schematic), and a tighter charge tolerance at trtol 7 (chgtol 1e-16)
+  gave 0.2712; trtol 7 with reltol 1e-4 gave 0.29993 again but took 9.4 minutes. Cause: the
+  integrators add up each cycle's charge error, and at trtol 7 with reltol 1e-3 that error is
+  about 10 fC a cycle. Fix: the dc and tone decks keep ngspice's trtol 1 with reltol 1e-3
+  (1.7 s a cycle at tt), and the tone record is sized from that rate (review R4).
+- **The trim bench's two runs of the same code disagreed by 0.09%.** At reltol 1e-3, alpha at
+  code 16 gave delta = -0.115% in the bit run and -0.207% when simulated again at the pick (trim
+  bench, tt, schematic). Cause: the same charge-error floor as above. Fix: the trim decks run at
+  reltol 1e-4.
+- **The start-up figure read 69 mV where the common mode had settled to 0.4 mV.** The first
+  bench took the largest |common mode - vcm| over the whole 25th cycle, which is set by the
+  nanosecond kicks of the switch edges (up to 70 mV for a few ns), not by the common-mode loop
+  (startup bench, tt, schematic; a 60-cycle run showed the settled common mode within 0.4 mV
+  from cycle 15 on). Fix: the bench samples the common mode where the outputs are used, at the
+  end of phi1 and of phi2 of the 25th cycle.
+
+## Blocks (first cuts, reported by the block benches)
+
+- **OTA gain was 50 dB in the first cut.** The 1 um lvt PMOS top sources have gm/gds of about
+  19, and after resizing they sat in triode under a vcasp that was too high. Fix: L = 2 for the
+  NMOS and PMOS mirror units, L = 1 for the PMOS cascodes, input pair W = 16, a vcasp diode of
+  W/L 0.67 (66.2 dB at tt, ota1 bench, schematic).
+- **Plain pfet_01v8 left no room for vcasp.** Its |Vth| of 1.0-1.15 V put vcasp at 0.06 V at
+  ss_cold. Fix: every PMOS of the OTA and bias is lvt.
+- **OTA2 had 65.7 degrees in phi1 at ss** (loop crossover 187 MHz, ota2 bench). Doubling the
+  switched CMFB capacitor did nothing: its minimum-size switches isolate it above about 20 MHz.
+  Fix: the permanent CMFB sense capacitor Cc went from 0.2 to 0.4 pF a side, which loads the
+  output in both phases (76.5 degrees at ss_cold).
+- **A voltage-injection loop gain read 82 degrees where Tian's method gave 66.** The impedance
+  ratio at the OTA output is not small. Fix: the OTA benches use Tian's method for the
+  differential loop and the sinks' return ratio for the common-mode loop, which closes inside
+  the OTA.
+- **The comparator decided wrongly at +1 mV (tt).** The NAND SR latch hung directly on the
+  StrongARM outputs, and its input capacitance depends on the state it holds: a state-dependent
+  offset above 1 mV. Fix: two matched inverters on each output before the latch.
+- **clkgen's gap was 3.5 ns at ff_hot in the first cut.** The delay chain was too short. Fix: a
+  wider second delay stage. Then the gap fell to 3.64 ns at ff, 1.98 V, -40 C (a crossing): the
+  lvt long-L stages are fastest cold at high supply. Fix: two more lvt L = 1 stages (4.44 ns
+  there).
+- **phi1/phi1b skew was 0.44 ns at ss_cold.** The delayed-phase chain loaded the complement's
+  pre-driver. Fix: a separate buffer drives that chain (0.15 ns or less).
+- **Listed, not fixed: phi1d/phi2d fall 1.63 ns after phi1/phi2 at ff, 1.98 V, -40 C and 3.74 ns
+  at ss, 1.62 V, 125 C** (clkgen bench, crossings run once), against the 2-4 ns window. Every
+  inverter delay here moves 2.3-2.5 times over the whole range, and the window allows 2. The
+  order of edges holds (phiXd falls after phiX, and the next phase starts only after phiXd has
+  fallen), so bottom-plate sampling still works.
+- **Stage benches stopped with 'timestep too small'** at a phase edge near 3.9 us with a 0.1 ns
+  step and 0.2 ns limit. Fix: 0.2 ns step with a 0.25 ns limit in those decks.
+- **A `>` inside a control-section `let` is an output redirection** in ngspice: the comparison
+  silently wrote a file and y1 read as 0. Fix: `gt` and `lt`.
