@@ -18,7 +18,8 @@ name the run that made them and whether they come from the schematic or transist
   the dc deck took 8.3 minutes for 295 cycles at tt against about 2.4 without that. Overriding it
   (`set xtrtol=7`) was tried and dropped: the windowed mean at u = 0.3 moved from 0.30005 to
   0.32214 (dc bench, tt, schematic), and a tighter charge tolerance at trtol 7 (chgtol 1e-16)
-  gave 0.2712; trtol 7 with reltol 1e-4 gave 0.29993 again but took 9.4 minutes. Cause: the
+  gave 0.2712, and Gear integration at trtol 7 gave 0.2302; trtol 7 with reltol 1e-4 gave
+  0.29993 again but took 9.4 minutes (all dc bench, tt, schematic, run by hand). Cause: the
   integrators add up each cycle's charge error, and at trtol 7 with reltol 1e-3 that error is
   about 10 fC a cycle. Fix: the dc and tone decks keep ngspice's trtol 1 with reltol 1e-3
   (1.7 s a cycle at tt), and the tone record is sized from that rate (review R4).
