@@ -5,7 +5,7 @@ CONFIG   := signoff/jormash.toml
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all rtl test measure-tests signoff macro blocks trim pending clean
+.PHONY: all rtl test measure-tests signoff macro blocks trim crossings pending clean
 
 all: rtl
 
@@ -41,6 +41,18 @@ blocks:
 # Inter-stage gain from the block simulations at one corner (the model's search comes later).
 trim:
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+# Each block's shortest bench once at the crossings (crossings/crossings.toml), outside CI;
+# the figures are written up in crossings/README.md.
+CROSSINGS := ff_hot_lowv ss_cold_caplow ff_hot_caphigh ff_cold_highv
+# Every corner runs even after a miss; the target fails at the end if any run missed or failed.
+crossings: rtl
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml ota1 ota2 settle startup comparator_blk clkgen_blk \
+	    tgate_blk bias_blk stage_blk --corner $$corner --out build/crossings/$$corner || status=1; \
+	  signoff sim crossings/crossings.toml trim --samples 0 --corner $$corner \
+	    --out build/crossings/trim_$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
