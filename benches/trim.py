@@ -4,12 +4,12 @@
 Runs at one corner and mismatch sample, as the sign-off tool calls it, with the kit's models
 in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST; works in $SIGNOFF_DIR.
 
-1. Stage one (stage1 level, clkgen, bias) runs 32 cycles after its ramp with the input stepping
+1. Stage one (stage1 level, clkgen, bias) runs 20 cycles after its ramp with the input stepping
    cycle by cycle; least squares on its charge steps give a1u, a1y and eps1
    (jormash_meas.charge.stage_one).
 2. Stage two (stage2 level, clkgen, bias) runs with v1 and y1 from bench sources, as stage one
    would give them (v1 = a1*Vref*(y1 - q1), |q1| <= 0.8), through the codes 0, 1, 2, 4, 8 and
-   16 in turn; each code's 12 measured cycles give alpha, beta, gamma and eps2. Every code's
+   16 in turn; each code's 10 measured cycles give alpha, beta, gamma and eps2. Every code's
    delta = alpha(code)*a1y/gamma - 1 follows by superposing the bits' steps.
 3. gain_error_before_pct is delta at mid code 16, as simulated. The code of least |delta| is a
    stand-in for the model's pick (the model is not built yet); stage two is simulated again at
@@ -34,9 +34,9 @@ T = 390.625e-9
 VCM, VREFP, VREFN = 0.8, 1.2, 0.4
 VREF = VREFP - VREFN
 RAMP_CYCLES = 6
-SETTLE_CYCLES = 10       # after the ramp, before the first measured cycle
-SEGMENT_SETTLE = 2       # cycles after a code change that are not used
-SEGMENT_CYCLES = 12      # measured cycles for each code (fit rms ~0.01 mV at reltol 1e-4)
+SETTLE_CYCLES = 6        # after the ramp, before the first measured cycle
+SEGMENT_SETTLE = 1       # cycles after a code change that are not used
+SEGMENT_CYCLES = 10      # measured cycles for each code (fit rms ~0.01 mV at reltol 1e-4)
 STEPS_PER_CYCLE = 50     # linearised points a cycle: samples at 0.48 T and 0.60 T lie on them
 STATE_AT, DAC_AT = 24, 30
 SEED_STIMULUS = 1729     # the stimulus pattern is fixed; mismatch comes from the tool's seed
@@ -121,7 +121,7 @@ def cycle_instants(first, count, at):
 
 def stage_one(env, rng):
     """a1u, a1y, eps1 from a stage-one record."""
-    cycles = 32
+    cycles = 20
     start = RAMP_CYCLES + SETTLE_CYCLES
     u = rng.uniform(-0.6, 0.6, start + cycles + 1)
     # The input changes in the middle of phi2 (0.75 T), while the sampling capacitor is on the DAC.
