@@ -153,6 +153,11 @@ def stage_two(env, rng, codes, name):
     start = RAMP_CYCLES + SETTLE_CYCLES
     total = start + per * len(codes) + 1
     y1 = np.where(rng.random(total) > 0.5, 1.0, -1.0)
+    # Each measured window holds as many +1 as -1 of y1, in a shuffled order: a window of one
+    # sign alone would leave beta out of the fit.
+    for index in range(len(codes)):
+        first = start + index * per + SEGMENT_SETTLE
+        y1[first:first + SEGMENT_CYCLES] = rng.permutation(np.repeat([1.0, -1.0], SEGMENT_CYCLES // 2))
     q1 = rng.uniform(-0.8, 0.8, total)
     v1 = 0.5 * VREF * (y1 - q1)  # a1*Vref*(y1 - q1): what stage one would hold
     ramp = RAMP_CYCLES * T

@@ -33,6 +33,15 @@ name the run that made them and whether they come from the schematic or transist
   (startup bench, tt, schematic; a 60-cycle run showed the settled common mode within 0.4 mV
   from cycle 15 on). Fix: the bench samples the common mode where the outputs are used, at the
   end of phi1 and of phi2 of the 25th cycle.
+- **Then the start-up figure read 57.5 mV at ff, 1.62 V, 125 C** (crossings run). The ramp,
+  10 us, is 25.6 clock periods, and the sample instants were counted from the ramp's end, so
+  they fell at 0.05 T and 0.55 T of the clock, 3.4 ns after phi2 rose, inside the switch kick.
+  Fix: the instants count from the first whole clock cycle after the ramp (startup bench:
+  0.39, 2.32 and 1.72 mV at tt, ss_cold and ff_hot, schematic).
+- **The trim fit refused a record with 'the record does not excite every coefficient'** (a
+  12-cycle window of code 16 at ff, 1.98 V, 125 C, crossings run). Cause: y1 came from a fixed
+  random draw, and that window held only y1 = -1, so beta had no regressor. Fix: each measured
+  window holds as many +1 as -1 of y1, shuffled.
 
 ## Blocks (first cuts, reported by the block benches)
 
@@ -68,3 +77,19 @@ name the run that made them and whether they come from the schematic or transist
   step and 0.2 ns limit. Fix: 0.2 ns step with a 0.25 ns limit in those decks.
 - **A `>` inside a control-section `let` is an output redirection** in ngspice: the comparison
   silently wrote a file and y1 read as 0. Fix: `gt` and `lt`.
+
+## Crossings (run once, crossings/README.md)
+
+- **OTA gain falls to 56.8 dB at ff, 1.62 V, 125 C** (ota1 and ota2 benches, schematic). The
+  PMOS cascodes are near the edge of saturation there: vcasp leaves 0.46 V across the top
+  sources, so only 0.36 V is left across the cascode against a saturation voltage of 0.25 V
+  (its gds is 8.3 uS there, 2.5 uS at 1.98 V). Not mended yet: vcasp should give the top
+  sources their saturation voltage plus margin, leaving the rest to the cascode. Listed in
+  signoff/pending (crossings).
+- **The switches' worst on-resistance is at 0.89 V, not 0.8 V**, at ss, 1.62 V, -40 C: 3.05 kohm
+  for tgate and 1.53 kohm for tgate_trim, above the 2 and 1 kohm budgets (tgate bench). The
+  settling figures still hold (stage2_settling 67 ns at ss_cold); the budgets are the
+  architecture's, not rows. Not mended yet.
+- **The trim step follows the capacitor corner**: 0.42-0.43% at cap low, 0.58% at cap high,
+  against 0.5% designed (trim bench), since the 1 um units and the 15 um Cfix move apart with
+  dw. The range still spans zero at every crossing.
