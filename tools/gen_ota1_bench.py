@@ -89,25 +89,6 @@ def net_ota1(c, phase):
             s += f"CP{k} s{k} 0 0.1p\n"                  # bottom-plate and wiring parasitic
     return s
 
-def net_ota2(c, phase):
-    s = ""
-    for side, vg, y in (("P", f"vgn{c}", f"yp{c}"), ("N", f"vgp{c}", f"yn{c}")):
-        k = c + side
-        s += f"* stage two, side {side}, phi{phase}\n"
-        s += mim(f"F{k}", vg, y, 18.03)                  # Cf2 = 0.661 pF
-        s += f"CW{k} {y} 0 40f\n"                        # comparator input 10 fF + wiring 30 fF
-        s += f"CG{k} {vg} 0 10f\n"                       # virtual-ground wiring and switch junctions
-        if phase == 2:
-            s += f"RT{k} {vg} t{k} 1k\n"                 # shared top-plate switch to the virtual ground
-            s += mim(f"X{k}", f"t{k}", f"bs{k}", 15.45)  # Cs2: Cfix
-            for u in range(16):
-                s += mim(f"U{k}{u}", f"t{k}", f"bs{k}", 1)   # Cs2: sixteen trim units (mid code)
-            s += mim(f"Y{k}", f"t{k}", f"by{k}", 11.35)  # Cy2
-            s += mim(f"D{k}", f"t{k}", f"bd{k}", 11.35)  # Cd2
-            for b in ("bs", "by", "bd"):
-                s += f"R{b}{k} {b}{k} 0 1k\n"            # bottom plates driven through their switches
-    return s
-
 CTRL = """
 .control
 set num_threads=1
@@ -242,17 +223,16 @@ end
 .end
 """
 
-def deck(which):
-    title = f"ota{which}: stage-{'one' if which==1 else 'two'} OTA loop gain and phase margin in both phases"
-    s = HEAD.format(title=title, stage="stage-one" if which == 1 else "stage-two")
-    net = net_ota1 if which == 1 else net_ota2
+def deck():
+    title = "ota1: stage-one OTA loop gain and phase margin in both phases"
+    s = HEAD.format(title=title, stage="stage-one")
     for c, ph in (("a", 1), ("b", 2)):
         s += f"* ---- copy {c}: phi{ph} connections\n"
-        s += ota(c, ph) + tian(c) + net(c, ph)
+        s += ota(c, ph) + tian(c) + net_ota1(c, ph)
     return s + CTRL
 
 if __name__ == "__main__":
-    text = deck(1)
+    text = deck()
     if "--stdout" in sys.argv:
         sys.stdout.write(text)
     else:

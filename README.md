@@ -70,7 +70,7 @@ Block figures (block benches, `signoff sim` during design, schematic): comparato
 ## Running it
 
 - The main job, the macro at typical (the dc and tone benches on transistors, then their
-  table): `make macro` (the two benches side by side; the tone bench takes 35 to 50 minutes).
+  table): `make macro` (the two benches side by side; the tone bench takes 30 to 50 minutes).
 - The tests, as CI runs them: `make test`: the measurement code's tests (pytest), then the
   whole sign-off, `signoff run signoff/jormash.toml`, then the open items.
 - Also: `make blocks` (each block's own bench at `CORNER=tt`, `ss_cold` or `ff_hot`),
