@@ -7,6 +7,8 @@ jormash block bench: clkgen non-overlap gaps, phase widths, delayed-phase delays
 *   phi1_ns, phi2_ns  high widths
 *   d1_ns, d2_ns  phi1d fall after phi1 fall, phi2d fall after phi2 fall
 *   gapd12_ns, gapd21_ns  phi1d falls -> phi2 rises, phi2d falls -> phi1 rises
+*   gapd_min_ns  the smaller of the two: how long before the other phase rises the delayed
+*             phase has fallen (architecture, clkgen budget: >= 1 ns at every corner and crossing)
 *   skew_ns  largest |phiN - phiNb| crossing difference at the four edges of phi1, phi2
 *   power_uw  supply power over four periods, loads included
 .param T=390.625n t0=200n cl=150f
@@ -63,6 +65,11 @@ echo "d1_ns = $&d1_ns"
 echo "d2_ns = $&d2_ns"
 echo "gapd12_ns = $&gapd12_ns"
 echo "gapd21_ns = $&gapd21_ns"
+let gapd_min_ns = gapd12_ns
+if gapd21_ns lt gapd12_ns
+  let gapd_min_ns = gapd21_ns
+end
+echo "gapd_min_ns = $&gapd_min_ns"
 echo "skew_ns = $&skew_ns"
 let ta = 200e-9 + 3*390.625e-9
 let tb = ta + 4*390.625e-9
