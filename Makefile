@@ -3,9 +3,10 @@
 SHELL    := /bin/bash
 CONFIG   := signoff/jormash.toml
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all rtl test measure-tests signoff macro blocks trim crossings pending clean
+.PHONY: all rtl test measure-tests signoff macro blocks trim crossings pending layout clean
 
 all: rtl
 
@@ -15,38 +16,47 @@ build/rtl/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
 
-# What CI runs: the measurement code's tests, then the whole sign-off, then the open items.
+# What CI runs: the measurement code's tests, then the whole sign-off of both configurations,
+# then the open items.
 test: measure-tests signoff pending
 
 measure-tests:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Both configurations: the drawn trim array's own (kind analog: DRC, LVS, extraction, its range)
+# first, since it is short, then the macro's. Both run even if the first fails; make fails at the end.
+signoff: rtl layout
+	status=0; signoff run signoff/trim_array.toml || status=1; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # The main job: the macro at typical, the dc and tone benches on transistors, with their table.
-macro: rtl
+macro: rtl layout
 	signoff sim $(CONFIG) dc tone --corner tt
 	@cat build/signoff/jormash.sim.dc+tone/spec/table.md
 
+# The drawn trim array (klayout.db, the kit's Python in $PYTHON_EXE): build/gds/trim_array.gds,
+# never committed, and its picture docs/img/trim_array.png.
+layout:
+	$(PYTHON_EXE) layout/trim_array.py
+
 # Each block's own bench at typical (CORNER=ss_cold or ff_hot for the others).
 CORNER ?= tt
-blocks:
+blocks: layout
 	signoff sim $(CONFIG) comparator_blk clkgen_blk tgate_blk bias_blk stage_blk --corner $(CORNER)
 
 # Inter-stage gain from the block simulations at one corner (the model's search comes later).
-trim:
+trim: layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 
 # Each block's shortest bench once at the crossings (crossings/crossings.toml), outside CI;
 # the figures are written up in crossings/README.md.
-CROSSINGS := ff_hot_lowv ss_cold_caplow ff_hot_caphigh ff_cold_highv
+CROSSINGS := ff_hot_lowv ss_hot_lowv ss_cold_caplow ff_hot_caphigh ff_cold_highv
 # Every corner runs even after a miss; the target fails at the end if any run missed or failed.
-crossings: rtl
+crossings: rtl layout
 	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml ota1 ota2 settle startup comparator_blk clkgen_blk \
 	    tgate_blk bias_blk stage_blk --corner $$corner --out build/crossings/$$corner || status=1; \
