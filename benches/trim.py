@@ -1,21 +1,25 @@
 #!/usr/bin/env python3
-"""trim bench (command): the inter-stage gain error before and after trim, from block simulations.
+"""trim bench (command): the inter-stage gain error before and after trim, from the macro's transistors.
 
 Runs at one corner and mismatch sample, as the sign-off tool calls it, with the kit's models
 in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST; works in $SIGNOFF_DIR.
 
-1. Stage one (stage1 level, clkgen, bias) runs 20 cycles after its ramp with the input stepping
-   cycle by cycle; least squares on its charge steps give a1u, a1y and eps1
-   (jormash_meas.charge.stage_one).
-2. Stage two (stage2 level, clkgen, bias) runs with v1 and y1 from bench sources, as stage one
-   would give them (v1 = a1*Vref*(y1 - q1), |q1| <= 0.8), through the codes 0, 1, 2, 4, 8 and
-   16 in turn; each code's 10 measured cycles give alpha, beta, gamma and eps2. Every code's
-   delta = alpha(code)*a1y/gamma - 1 follows by superposing the bits' steps.
+1. The macro's analog top (cells/jormash_mod.spice: stage one driving stage two, clkgen, bias,
+   the estimated wire loads) converts a seeded input that steps cycle by cycle over +-0.6 FS,
+   so that v1, stage one's error q1 and y1 take many values and both stages' comparators
+   toggle (review R13: stage one's own transistors drive stage two, with OTA1's re-settling
+   when Cs2 connects and CMP1's kickback in the figures). The trim code steps through 0, 1, 2,
+   4, 8 and 16, one segment each.
+2. Least squares on the charge steps (jormash_meas.charge): stage one's over the whole record
+   give a1u, a1y, eps1 and off1; stage two's in each code's segment give alpha, beta, gamma
+   and eps2. Every code's delta = alpha(code)*a1y/gamma - 1 follows by superposing the bits'
+   steps. Stage one's input-referred offset, off1/a1u (review R8), is what the model takes.
 3. gain_error_before_pct is delta at mid code 16, as simulated. The code of least |delta| is a
-   stand-in for the model's pick (the model is not built yet); stage two is simulated again at
-   that code for gain_error_after_pct.
+   stand-in for the model's pick (the model is not built yet); the macro runs again at that
+   code for gain_error_after_pct, from that run's own a1y, alpha and gamma.
 Figures come from the schematic netlists of the blocks (transistors); once the array is drawn,
-its extraction takes its place through the netlist that the tool hands over.
+its extraction takes its place through the netlist that the tool hands over. The bench reads
+no size of the array: only its five code pins.
 """
 
 import os
@@ -40,6 +44,7 @@ SEGMENT_CYCLES = 10      # measured cycles for each code (fit rms ~0.01 mV at re
 STEPS_PER_CYCLE = 50     # linearised points a cycle: samples at 0.48 T and 0.60 T lie on them
 STATE_AT, DAC_AT = 24, 30
 SEED_STIMULUS = 1729     # the stimulus pattern is fixed; mismatch comes from the tool's seed
+INPUT_RANGE = 0.6        # FS: |v1| <= a1*(1 + 0.6)*Vref = 0.64 V, inside the OTA's swing
 
 
 def environment():
@@ -50,8 +55,10 @@ def environment():
 
 
 SURROUND = """\
-* Bench surroundings: supply and references ramp with the supply; clk 2.56 MHz through 50 ohm.
+* Bench surroundings as the architecture's pin table gives them: supply, references, ibias
+* and the clock ramp up or start with the supply; clk 2.56 MHz through 50 ohm, 1 ns edges.
 .param T={T} tramp={tramp}
+.include {root}/cells/jormash_mod.spice
 Vdda vdda 0 pwl(0 0 {tramp} {{vdd}})
 Vcm vcm_s 0 pwl(0 0 {tramp} {vcm})
 Rcm vcm_s vcm 100
@@ -67,8 +74,10 @@ Rib vdda ibias 10meg
 Cib vdda ibias 1p
 Vclk clk_s 0 pulse(0 {{vdd}} 0 1n 1n {half} {T})
 Rclk clk_s clk 50
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdda 0 clkgen
-xbias ibias vbn vbp vcasn vcasp vdda 0 bias
+xdut vinp vinn clk ibias vrefp vrefn vcm t0 t1 t2 t3 t4 y1 y2 vdda 0 jormash_mod
+* y1, y2: 10 fF each, the logic's inputs.
+Cy1 y1 0 10f
+Cy2 y2 0 10f
 """
 
 
@@ -90,7 +99,7 @@ def deck(title, body, saves, stop, env):
         "* Charge steps to 0.05%: a tighter tolerance than the default 1e-3, which moved the same",
         "* code's alpha by 0.1% between two runs (design notes).",
         ".option reltol=1e-4",
-        SURROUND.format(T=T, tramp=tramp, vcm=VCM, vrefp=VREFP, vrefn=VREFN, half=T / 2 - 1e-9),
+        SURROUND.format(T=T, tramp=tramp, root=ROOT, vcm=VCM, vrefp=VREFP, vrefn=VREFN, half=T / 2 - 1e-9),
         body,
         ".control",
         "set num_threads=1",
@@ -119,64 +128,26 @@ def cycle_instants(first, count, at):
     return (first + np.arange(count)) * T + at * T / STEPS_PER_CYCLE
 
 
-def stage_one(env, rng):
-    """a1u, a1y, eps1 from a stage-one record."""
-    cycles = 20
+def macro(env, rng, codes, name):
+    """One record of the macro through the codes in turn: (stage one's fit, {code: stage two's fit}).
+
+    Each fit is (coefficients, rms residual). Stage one's fit takes every cycle after settling;
+    stage two's takes each code's segment less its first cycle.
+    """
+    per = SEGMENT_SETTLE + SEGMENT_CYCLES
     start = RAMP_CYCLES + SETTLE_CYCLES
-    u = rng.uniform(-0.6, 0.6, start + cycles + 1)
-    # The input changes in the middle of phi2 (0.75 T), while the sampling capacitor is on the DAC.
-    half = [(0.0, 0.0)] + [((k + 0.75) * T, u[k + 1] * VREF / 2) for k in range(len(u) - 1)]
+    total = start + per * len(codes) + 1
     ramp = RAMP_CYCLES * T
-    body = "\n".join([
-        ".include " + str(ROOT / "cells" / "stage1.spice"),
+    vdd = float(env["vdd"])
+    # The input: seeded, uniform over +-0.6 FS, a new value each cycle; it changes in the middle
+    # of phi2 (0.75 T), while stage one's sampling capacitor sits on its DAC.
+    u = rng.uniform(-INPUT_RANGE, INPUT_RANGE, total)
+    half = [(0.0, 0.0)] + [((k + 0.75) * T, u[k + 1] * VREF / 2) for k in range(total - 1)]
+    lines = [
         f"Vinc inc 0 pwl(0 0 {ramp} {VCM})",
         f"Vinp vinp_s inc {pwl(half)}",
         f"Vinn vinn_s inc {pwl([(t, -v) for t, v in half])}",
         "Rinp vinp_s vinp 100", "Cinp vinp 0 2p", "Rinn vinn_s vinn 100", "Cinn vinn 0 2p",
-        "xs1 vinp vinn v1p v1n y1 y1b vrefp vrefn vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcasn vcasp vdda 0 stage1",
-        "Cy1 y1 0 10f",
-        "Cl1p v1p 0 30f", "Cl1n v1n 0 30f",
-    ])
-    stop = (start + cycles + 1) * T
-    record = run("stage1", deck("stage one record", body, ["v1p", "v1n", "vinp", "vinn", "y1"], stop, env), env)
-    times, values = stream.read_columns(record, 5)
-    rows = stream.sample(times, values, cycle_instants(start, cycles + 1, STATE_AT), T * 1e-3)
-    v1 = rows[:, 0] - rows[:, 1]
-    uu = (rows[:, 2] - rows[:, 3]) / VREF
-    y1 = 2.0 * stream.to_bits(rows[:, 4], float(env["vdd"])) - 1
-    return charge.stage_one(np.diff(v1), uu[:-1], y1[:-1], v1[:-1], VREF)
-
-
-def stage_two(env, rng, codes, name):
-    """{code: (coefficients, rms)} from one stage-two record that steps through the codes."""
-    per = SEGMENT_SETTLE + SEGMENT_CYCLES
-    start = RAMP_CYCLES + SETTLE_CYCLES
-    total = start + per * len(codes) + 1
-    y1 = np.where(rng.random(total) > 0.5, 1.0, -1.0)
-    # Each measured window holds as many +1 as -1 of y1, in a shuffled order: a window of one
-    # sign alone would leave beta out of the fit.
-    for index in range(len(codes)):
-        first = start + index * per + SEGMENT_SETTLE
-        y1[first:first + SEGMENT_CYCLES] = rng.permutation(np.repeat([1.0, -1.0], SEGMENT_CYCLES // 2))
-    q1 = rng.uniform(-0.8, 0.8, total)
-    v1 = 0.5 * VREF * (y1 - q1)  # a1*Vref*(y1 - q1): what stage one would hold
-    ramp = RAMP_CYCLES * T
-    # v1 changes in the middle of phi2 (stage two samples it in phi1); y1 just after phi1 rises,
-    # as the comparator's latch would (it is used in phi2).
-    v1_steps = [(0.0, 0.0)] + [((k - 1 + 0.75) * T, v1[k] / 2) for k in range(1, total)]
-    y1_steps = [(0.0, y1[0])] + [(k * T + 10e-9, y1[k]) for k in range(1, total)]
-    vdd = float(env["vdd"])
-    lines = [
-        ".include " + str(ROOT / "cells" / "stage2.spice"),
-        f"Vv1c v1c 0 pwl(0 0 {ramp} {VCM})",
-        f"Vv1p v1p_s v1c {pwl(v1_steps)}",
-        f"Vv1n v1n_s v1c {pwl([(t, -v) for t, v in v1_steps])}",
-        "Rv1p v1p_s v1p 100", "Rv1n v1n_s v1n 100",
-        f"Vy1 y1_s 0 {pwl([(t, vdd * (y > 0)) for t, y in y1_steps])}",
-        f"Vy1b y1b_s 0 {pwl([(t, vdd * (y < 0)) for t, y in y1_steps])}",
-        "Ry1 y1_s y1 100", "Ry1b y1b_s y1b 100",
-        "xs2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcasn vcasp vdda 0 stage2",
-        "Cy2 y2 0 10f",
     ]
     # Code pins through 1 kohm, changing in the middle of phi2 when the array's bottom plates sit at vcm.
     for bit in range(5):
@@ -186,32 +157,46 @@ def stage_two(env, rng, codes, name):
             when = (start + index * per - 1 + 0.75) * T
             text += f" {when:.9g} {levels[index - 1]:.6g} {when + 1e-9:.9g} {levels[index]:.6g}"
         lines += [f"Vt{bit} t{bit}_s 0 {text})", f"Rt{bit} t{bit}_s t{bit} 1k"]
-    stop = total * T
-    record = run(name, deck(f"stage two record, codes {codes}", "\n".join(lines), ["v2p", "v2n", "v1p", "v1n", "y2", "y1"], stop, env), env)
-    times, values = stream.read_columns(record, 6)
-    found = {}
+    saves = ["xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n", "vinp", "vinn", "y1", "y2"]
+    record = run(name, deck(f"macro record, codes {codes}", "\n".join(lines), saves, total * T, env), env)
+    times, values = stream.read_columns(record, len(saves))
+    # State: late in phi1, when OTA1 holds v1[n] (loaded by Cs2) and stage two holds v2[n];
+    # the bits: early in phi2, when the latches hold what the comparators decided on v1[n], v2[n].
+    state = stream.sample(times, values, cycle_instants(start, total - start, STATE_AT), T * 1e-3)
+    bits = stream.sample(times, values, cycle_instants(start, total - start - 1, DAC_AT), T * 1e-3)
+    v1 = state[:, 0] - state[:, 1]
+    v2 = state[:, 2] - state[:, 3]
+    uu = (state[:-1, 4] - state[:-1, 5]) / VREF
+    y1 = 2.0 * stream.to_bits(bits[:, 6], vdd) - 1
+    y2 = 2.0 * stream.to_bits(bits[:, 7], vdd) - 1
+    one = charge.stage_one(np.diff(v1), uu, y1, v1[:-1], VREF)
+    two = {}
     for index, code in enumerate(codes):
-        first = start + index * per + SEGMENT_SETTLE
-        state = stream.sample(times, values, cycle_instants(first, SEGMENT_CYCLES + 1, STATE_AT), T * 1e-3)
-        dac = stream.sample(times, values, cycle_instants(first, SEGMENT_CYCLES, DAC_AT), T * 1e-3)
-        v2 = state[:, 0] - state[:, 1]
-        v1_held = state[:-1, 2] - state[:-1, 3]
-        y2 = 2.0 * stream.to_bits(state[:-1, 4], vdd) - 1
-        y1_used = 2.0 * stream.to_bits(dac[:, 5], vdd) - 1
-        found[code] = charge.stage_two(np.diff(v2), v1_held, y1_used, y2, v2[:-1], VREF)
-    return found
+        cycles = slice(index * per + SEGMENT_SETTLE, (index + 1) * per)
+        two[code] = charge.stage_two(np.diff(v2)[cycles], v1[:-1][cycles], y1[cycles], y2[cycles], v2[:-1][cycles], VREF)
+    return one, two
+
+
+def print_stage_one(fit, suffix=""):
+    found, rms = fit
+    print(f"a1u{suffix} = {found['a1u']:.6f}")
+    print(f"a1y{suffix} = {found['a1y']:.6f}")
+    print(f"eps1{suffix} = {found['eps1']:.3e}")
+    print(f"fit_rms_stage1{suffix}_mv = {rms * 1e3:.4f}")
 
 
 def main():
     env = environment()
     rng = np.random.default_rng(SEED_STIMULUS)
-    one, rms1 = stage_one(env, rng)
-    print(f"a1u = {one['a1u']:.6f}")
-    print(f"a1y = {one['a1y']:.6f}")
-    print(f"eps1 = {one['eps1']:.3e}")
-    print(f"fit_rms_stage1_mv = {rms1 * 1e3:.4f}")
     codes = [0, *charge.BIT_CODES]
-    two = stage_two(env, rng, codes, "stage2_bits")
+    (one, rms1), two = macro(env, rng, codes, "macro_bits")
+    print_stage_one((one, rms1))
+    # Stage one's input-referred offset (review R8): the constant step off1 is what an input of
+    # off1/a1u would give; in full scale, over Vref (0.8 V differential).
+    offset_v, offset_fs = charge.input_offset(one, VREF)
+    print(f"off1_mv = {one['off1'] * 1e3:.4f}")
+    print(f"offset1_mv = {offset_v * 1e3:.4f}")
+    print(f"offset1_fs = {offset_fs:.6f}")
     alpha = {code: two[code][0]["alpha"] for code in codes}
     gamma = two[charge.MID_CODE][0]["gamma"]
     alphas = charge.alpha_of_codes(alpha[0], {b: alpha[b] for b in charge.BIT_CODES})
@@ -231,8 +216,10 @@ def main():
     pick = charge.least_error_code(deltas)
     print(f"pick_code = {pick}")
     print(f"delta_pick_superposed_pct = {100 * deltas[pick]:.4f}")
-    again = stage_two(env, rng, [pick], "stage2_pick")[pick][0]
-    after = charge.delta(again["alpha"], one["a1y"], again["gamma"])
+    (one_pick, rms_pick), two_pick = macro(env, rng, [pick], "macro_pick")
+    print_stage_one((one_pick, rms_pick), "_pick")
+    again = two_pick[pick][0]
+    after = charge.delta(again["alpha"], one_pick["a1y"], again["gamma"])
     print(f"gain_error_after_pct = {100 * after:.4f}")
 
 

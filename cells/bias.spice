@@ -4,27 +4,29 @@
 * No self-biased loop: every branch is fed, directly or through vbp, from the reference diode,
 * so there is no zero-current state and no start-up circuit.
 * The outputs drive gates only (both OTAs tie to them). vbn and vbp come from self-cascoded
-* diodes built from the OTA's own unit devices (NMOS W=6 L=2, PMOS lvt W=16 L=2, 10 uA each; cascodes
+* diodes built from the OTA's own unit devices (NMOS W=9 L=2, PMOS W=48 L=4, 10 uA each; cascodes
 * at the OTA's cascode current density), so the OTA's mirrors copy these branches at equal Vds
 * and its sink current matches (top - tail/2): the SC CMFB then needs no offset to hold vcm.
-* PMOS are lvt: the plain pfet_01v8 (|Vth| ~1.0-1.15 V) leaves no room for vcasp at 1.62 V, -40 C.
+* PMOS: the mirror units are plain pfet_01v8 as the OTA's top sources (half the lvt's mismatch);
+* the cascodes and the vcasp diode are lvt, which leaves room for vcasp at 1.62 V, -40 C
+* (the plain pfet's |Vth| is 1.0-1.17 V there).
 .subckt bias ibias vbn vbp vcasn vcasp vdda vssa
 * reference diode and its two plain mirrors (their Vds differ, which only scales every current alike)
-XMNR ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reference diode: long L so the plain mirrors copy within a few % at unequal Vds
-XMN1 vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 copy of ibias pulled from the vbp diode
-XMN2 vcasp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 copy of ibias pulled from the vcasp diode
-* vcasp: PMOS diode of low W/L, Vsg = |Vth| + ~2.5 Vov: the OTA's top sources keep ~0.25 V of Vsd
-XMPD vcasp vcasp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.67 against the cascode's 8: its extra Vsg (~0.35 V) is the top sources' Vsd
+XMNR ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ reference diode: W/L 3 (Vdsat ~0.15 V) so that its copy under vbp keeps its margin at 1.62 V, -40 C; long L for copies within a few % at unequal Vds
+XMN1 vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 copy of ibias pulled from the vbp diode
+XMN2 vcasp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 copy of ibias pulled from the vcasp diode
+* vcasp: lvt PMOS diode of low W/L: Vsg = the cascode's Vsg + the top sources' Vsd (0.21-0.31 V)
+XMPD vcasp vcasp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ W/L 2.5 against the cascode unit's 48: its extra Vsg (0.21-0.31 V over the corners) is the top sources' Vsd, 84-140 mV above their Vdsat
 * vbp: self-cascoded PMOS diode (the OTA's top-source unit under its cascode)
-XMP0 pc0 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS mirror unit, as the OTA's top sources
-XMPC0 vbp vcasp pc0 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at the OTA's PMOS cascode density (10 uA in W=8, L=1)
+XMP0 pc0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS mirror unit, as the OTA's top sources (plain pfet W=48 L=4)
+XMPC0 vbp vcasp pc0 vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode at the OTA's PMOS cascode density (10 uA in W=48, L=1); its Vsd is the unit's Vsg less the unit's Vsd (plain pfet: 0.7-1.1 V), so it stays saturated at every corner (R10: the lvt unit left it in triode at ff_hot)
 * vcasn: 10 uA from a cascoded PMOS copy into an NMOS diode of low W/L
-XMP3 pc3 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS unit copy, 10 uA
-XMPC3 vcasn vcasp pc3 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its cascode: Vsd equal to the vbp diode's
-XMND vcasn vcasn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.5 against the cascode's 6: Vgs = Vth + ~2.5 Vov, the sinks keep ~0.2-0.27 V of Vds
+XMP3 pc3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS unit copy, 10 uA
+XMPC3 vcasn vcasp pc3 vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ its cascode: Vsd = vdd - Vsd(XMP3) - vcasn, >= 0.4 V at 1.62 V (R10: in triode at 1.62 V, 125 C with the first design's vcasn)
+XMND vcasn vcasn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ W/L 0.75: Vgs = the NMOS cascode's Vgs + the sinks' Vds (0.19-0.26 V, 70-90 mV above their Vdsat)
 * vbn: 10 uA from a cascoded PMOS copy into the self-cascoded NMOS unit
-XMP4 pc4 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS unit copy, 10 uA
-XMPC4 vbn vcasp pc4 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its cascode
-XMNC4 vbn vcasn nc4 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NMOS cascode at the OTA's density (10 uA in W=3)
-XMN4 nc4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ NMOS mirror unit, as the OTA's tail and sinks, at their Vds
+XMP4 pc4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS unit copy, 10 uA
+XMPC4 vbn vcasp pc4 vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ its cascode
+XMNC4 vbn vcasn nc4 vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NMOS cascode at the OTA's density (10 uA in W=12, L=1)
+XMN4 nc4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ NMOS mirror unit, as the OTA's tail and sinks (W=9 L=2), at the sinks' Vds
 .ends bias

@@ -85,3 +85,15 @@ def least_error_code(deltas):
     if len(deltas) != CODES:
         raise MeasurementError(f"{len(deltas)} codes, expected {CODES}")
     return min(range(CODES), key=lambda code: (abs(deltas[code]), abs(code - MID_CODE), code))
+
+
+def input_offset(stage_one_fit, vref):
+    """Stage one's input-referred offset (review R8) from its fit: (volts differential, full scale).
+
+    A constant step off1 is what a differential input of off1/a1u would give; full scale is
+    Vref differential. Its sign is the input's: a positive offset reads as a larger input.
+    """
+    a1u, off1 = stage_one_fit["a1u"], stage_one_fit["off1"]
+    if not a1u > 0:
+        raise MeasurementError(f"a1u = {a1u}: stage one does not integrate its input")
+    return off1 / a1u, off1 / (a1u * vref)

@@ -65,3 +65,15 @@ def word_levels(bits):
     if bits.ndim != 2 or bits.shape[1] != 3:
         raise MeasurementError("a 3-bit word needs three bit columns")
     return -4 * bits[:, 0] + 2 * bits[:, 1] + bits[:, 2]
+
+
+def combined_and_stage_one(path, first, period, count, vdd):
+    """The combined stream's levels and stage one's stream (as +-1) at count cycles from first.
+
+    Reads a wrdata file of yo2, yo1, yo0 (the combiner's signed word) and y1, sampled at
+    first + k*period; every sample must fall on a time point and at a logic level.
+    """
+    times, values = read_columns(path, 4)
+    instants = first + period * np.arange(count)
+    bits = to_bits(sample(times, values, instants, period * 1e-3), vdd)
+    return word_levels(bits[:, :3]), 2 * bits[:, 3] - 1

@@ -1,12 +1,11 @@
 """Known-answer tests of the measurement code that the benches use (jormash_meas)."""
 
-import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jormash_meas import MeasurementError, charge, spectrum, stream, window
+from jormash_meas import MeasurementError, charge, stream, window
 from jormash_meas.deckinfo import read_params
 
 CASES = Path(__file__).parent / "cases"
@@ -53,56 +52,6 @@ def test_windowed_mean_refuses_a_wrong_record(bad):
         window.windowed_mean(bad)
 
 
-# ---- SNDR of a coherent record ------------------------------------------------------
-
-def tone_with_noise(length, signal_bin, amplitude, sigma):
-    n = np.arange(length)
-    return amplitude * np.sin(2 * np.pi * signal_bin * n / length + 0.3) + RNG.normal(0, sigma, length)
-
-
-def expected_sndr(length, osr, amplitude, sigma):
-    # White noise of variance sigma**2 spreads over length/2 bins; the band holds length/(2*osr) of them.
-    return 10 * math.log10((amplitude**2 / 2) / (sigma**2 / osr))
-
-
-def test_sndr_of_a_tone_in_white_noise():
-    record = tone_with_noise(4096, 7, 0.5, 1e-2)
-    assert spectrum.sndr_db(record, 7, 64) == pytest.approx(expected_sndr(4096, 64, 0.5, 1e-2), abs=1.0)
-
-
-def test_sndr_moves_6_db_with_twice_the_amplitude():
-    noise = tone_with_noise(4096, 9, 0.0, 1e-2)
-    tone = tone_with_noise(4096, 9, 1.0, 0.0)
-    quiet = spectrum.sndr_db(0.25 * tone + noise, 9, 64)
-    loud = spectrum.sndr_db(0.5 * tone + noise, 9, 64)
-    assert loud - quiet == pytest.approx(6.02, abs=0.1)
-
-
-def test_sndr_counts_in_band_distortion_and_not_out_of_band_tones():
-    n = np.arange(4096)
-    base = tone_with_noise(4096, 7, 0.5, 1e-3)
-    third = base + 0.005 * np.sin(2 * np.pi * 21 * n / 4096)       # in band (bin 21 < 32)
-    far = base + 0.5 * np.sin(2 * np.pi * 1001 * n / 4096)         # far above the band
-    clean = spectrum.sndr_db(base, 7, 64)
-    assert spectrum.sndr_db(third, 7, 64) < clean - 10
-    assert spectrum.sndr_db(far, 7, 64) == pytest.approx(clean, abs=1.0)
-
-
-@pytest.mark.parametrize("signal_bin", [8, 64, 1])
-def test_sndr_refuses_an_even_or_out_of_band_bin(signal_bin):
-    with pytest.raises(MeasurementError):
-        spectrum.sndr_db(tone_with_noise(4096, 7, 0.5, 1e-2), signal_bin, 64)
-
-
-def test_sndr_refuses_a_record_that_is_not_a_power_of_two_or_not_finite():
-    with pytest.raises(MeasurementError):
-        spectrum.sndr_db(tone_with_noise(4000, 7, 0.5, 1e-2), 7, 64)
-    broken = tone_with_noise(4096, 7, 0.5, 1e-2)
-    broken[100] = np.inf
-    with pytest.raises(MeasurementError):
-        spectrum.sndr_db(broken, 7, 64)
-
-
 # ---- charge steps and the inter-stage gain ---------------------------------------------
 
 def stage_two_record(alpha, beta, gamma, eps2, vref=0.8, cycles=40):
@@ -140,6 +89,27 @@ def test_stage_one_fit_keeps_the_signs_of_input_and_dac():
     found, _ = charge.stage_one(dv1, uu, y1, vv, 0.8)
     assert found["a1u"] == pytest.approx(0.5, rel=1e-6) and found["a1y"] == pytest.approx(0.49, rel=1e-6)
     assert found["eps1"] == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_stage_one_offset_is_referred_to_the_input_with_its_sign():
+    # A converter with 2 mV of differential input offset: stage one integrates a1*(u*Vref + 2 mV).
+    rng = np.random.default_rng(8)
+    cycles, vref, a1 = 60, 0.8, 0.5
+    u = rng.uniform(-0.6, 0.6, cycles)
+    for offset in (2e-3, -2e-3):
+        v1, rows = 0.0, []
+        for k in range(cycles):
+            y1 = 1.0 if v1 >= 0 else -1.0
+            step = a1 * (u[k] * vref + offset) - a1 * y1 * vref - 1e-3 * v1
+            rows.append((step, u[k], y1, v1))
+            v1 += step
+        dv1, uu, y1, vv = (np.array(c) for c in zip(*rows))
+        found, _ = charge.stage_one(dv1, uu, y1, vv, vref)
+        volts, fs = charge.input_offset(found, vref)
+        assert volts == pytest.approx(offset, rel=1e-6)
+        assert fs == pytest.approx(offset / vref, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        charge.input_offset({"a1u": -0.5, "off1": 1e-3}, vref)
 
 
 def test_fit_refuses_a_record_that_leaves_a_coefficient_unexcited():

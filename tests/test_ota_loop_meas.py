@@ -1,0 +1,114 @@
+"""The OTA loop measurement (benches/include/ota_loop_meas.sp) on an ideal OTA of known gain.
+
+The ideal OTA is a behavioural source whose differential output is vod = u + c*u^2 with
+u = A0*(inp - inn), so its small-signal gain at the output level vod is A0*(1 + 2*c*u): with
+c > 0 the gain is lowest on the negative swing, with c < 0 on the positive one. The block must
+print each level's gain (the smaller of the two phases), take the smallest as gain_db, and
+withhold gain_db when the output common mode is more than 10 mV from vcm.
+"""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MEAS = ROOT / "benches" / "include" / "ota_loop_meas.sp"
+A0 = 3000.0
+
+NETWORK = """ideal OTA loop
+.subckt ota inp inn outp outn vcm vbn vbp vcasn vcasp phi1 phi1b phi2 phi2b vdda vssa
+Bd dp 0 V = {cmoff} + v(vcm) + 0.5*({a0}*(v(inp)-v(inn)) + {c}*({a0}*(v(inp)-v(inn)))^2)
+Bn dn 0 V = {cmoff} + v(vcm) - 0.5*({a0}*(v(inp)-v(inn)) + {c}*({a0}*(v(inp)-v(inn)))^2)
+Rp dp outp 1k
+Rn dn outn 1k
+Cp outp 0 10p
+Cn outn 0 10p
+Ccmc cmc 0 1p
+Rcmc cmc 0 1meg
+.ends ota
+.subckt loop
+Vdd vdda 0 1.8
+Ib vdda ibias 10u
+Rib ibias 0 10k
+Vbn vbn 0 0.7
+Vcms vcms 0 0.8
+Rcm vcms vcm 100
+Xoa vgpa vgna xpa xna vcm vbn 0 0 0 vdda 0 0 vdda vdda 0 ota
+VZPCa mpa xpa DC 0 AC 0
+VZPDa ypa mpa DC 0 AC 0
+VZNCa mna xna DC 0 AC 0
+VZNDa mna yna DC 0 AC 0
+IZPDa 0 ypa DC 0 AC 0
+IZNDa yna 0 DC 0 AC 0
+LAPa ypa vgna 1e9
+LANa yna vgpa 1e9
+CFaP vgna ypa 1p
+CFaN vgpa yna 1p
+CSaP vgna 0 0.5p
+CSaN vgpa 0 0.5p
+Xob vgpb vgnb xpb xnb vcm vbn 0 0 0 0 vdda vdda 0 vdda 0 ota
+VZPCb mpb xpb DC 0 AC 0
+VZPDb ypb mpb DC 0 AC 0
+VZNCb mnb xnb DC 0 AC 0
+VZNDb mnb ynb DC 0 AC 0
+IZPDb 0 ypb DC 0 AC 0
+IZNDb ynb 0 DC 0 AC 0
+LAPb ypb vgnb 1e9
+LANb ynb vgpb 1e9
+CFbP vgnb ypb 1p
+CFbN vgpb ynb 1p
+CSbP vgnb 0 1p
+CSbN vgpb 0 1p
+.ends loop
+Xloop loop
+.include {meas}
+.end
+"""
+
+
+def run(tmp_path, c, cmoff=0.0):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the measurement cannot be checked")
+    deck = tmp_path / "loop.sp"
+    deck.write_text(NETWORK.format(a0=A0, c=c, cmoff=cmoff, meas=MEAS))
+    out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120).stdout
+    figures = {}
+    for line in out.splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if m:
+            try:
+                figures[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def expected_gain_db(vod, c):
+    """Gain of the ideal OTA at differential output vod: A0*(1 + 2*c*u), u + c*u^2 = vod."""
+    u = vod if c == 0 else (-1 + math.sqrt(1 + 4 * c * vod)) / (2 * c)
+    return 20 * math.log10(A0 * (1 + 2 * c * u))
+
+
+@pytest.mark.parametrize("c, worst", [(0.2, "m650"), (-0.2, "p650")])
+def test_gain_over_swing_takes_the_smallest(tmp_path, c, worst):
+    f = run(tmp_path, c)
+    assert abs(f["gain_000_db"] - 20 * math.log10(A0)) < 0.1
+    for level in ("m650", "m325", "p325", "p650"):
+        vod = f[f"swing_{level}_v"]
+        nominal = {"m650": -0.65, "m325": -0.325, "p325": 0.325, "p650": 0.65}[level]
+        assert abs(vod - nominal) < 0.005
+        assert abs(f[f"gain_{level}_db"] - expected_gain_db(vod, c)) < 0.2
+    assert f["gain_db"] == pytest.approx(f[f"gain_{worst}_db"], abs=1e-3)
+    assert f["gain_db"] < f["gain_000_db"] - 2.5
+
+
+def test_common_mode_error_withholds_gain(tmp_path):
+    f = run(tmp_path, 0.2, cmoff=0.02)
+    assert abs(f["out_cm_err_mv"] - 20) < 1
+    assert "gain_db" not in f
+    assert "gain_m650_db" in f
