@@ -93,3 +93,30 @@ name the run that made them and whether they come from the schematic or transist
 - **The trim step follows the capacitor corner**: 0.42-0.43% at cap low, 0.58% at cap high,
   against 0.5% designed (trim bench), since the 1 um units and the 15 um Cfix move apart with
   dw. The range still spans zero at every crossing.
+
+## The drawn trim array (issue 6, part C)
+
+- **Cfix as one plate a side could not share a centroid** (design review R14): two single
+  plates have no common centre. Fix: Cfix in four equal plates a side and a unit of 1.05 um
+  (1 um left the range to code 31 at cap low at 15 x 0.436% = 6.5% against the locked 6%; 1.05 um
+  gives 7.2% there). Delta at codes 0 / 16 / 31 before drawing, trim bench, schematic, 7.61 um
+  plates: -8.30 / +1.65 / +10.92 % at ss_cold (cap high), -9.84 / -2.34 / +4.69 % at ff_hot (cap
+  low); the untrimmed delta keeps more than 2% of the range on either side at both.
+- **The drawing raised Cs2 at mid code by 1.1% and the step from 0.550% to 0.579%** (array bench,
+  tt, extracted against schematic). Cause: each plate's bottom-plate routing couples to the
+  top-plate lines (tp-inp 6 fF, b4p-tp 3 fF). Fix: plates 7.61 -> 7.58 um, so that the extracted
+  Cs2(16) is 529.9 fF at tt and alpha = 0.800 with Cf2 = 662 fF on the extraction that the macro
+  benches simulate (the schematic alone gives 524 fF, alpha 0.79).
+- **KLayout via3.1 and m3.4 errors (32 and 3), matched in Magic, with a 7.575 um plate.** Cause:
+  half of 7.575 um is off the 5 nm grid, so rounding shrank vias to 0.195 um and moved the tabs.
+  Fix: plate sides that are multiples of 10 nm.
+- **First LVS: t<k> and t<k>b swapped on the n-side switches.** Cause: the mirrored slices kept the
+  outer gates on the physically left connector. Fix: the outer gates follow the mirror.
+- **First DRC on the switch part**: via2 at the slices' via stacks not enclosed by metal 2, the
+  inverters' poly closer than 0.075 um to diffusion, a 0.6 um bus pitch against the via2 landing
+  (Magic met3.2, KLayout m3.2). Fix: longer metal 2 at the stacks, the inverters' poly 0.2 um
+  further out, a 0.7 um bus pitch.
+- **Left as drawn**: the top plates tp and tn couple by 13 fF, mostly where a Cfix plate's
+  metal-4 line crosses the other side's plate. It is no gain term, but lowers stage two's
+  feedback factor by about 1.5%. The driven plates inp and inn see 24 and 19 fF to vssa and 17 fF
+  between them (stage one's load only).
