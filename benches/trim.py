@@ -15,8 +15,10 @@ in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST; works in $SIGNOFF_DI
    and eps2. Every code's delta = alpha(code)*a1y/gamma - 1 follows by superposing the bits'
    steps. Stage one's input-referred offset, off1/a1u (review R8), is what the model takes.
 3. gain_error_before_pct is delta at mid code 16, as simulated. The code of least |delta| is a
-   stand-in for the model's pick (the model is not built yet); the macro runs again at that
-   code for gain_error_after_pct, from that run's own a1y, alpha and gamma.
+   stand-in for the model's pick (the model is not built yet); gain_error_after_pct is delta at
+   that code, superposed from the same run's bit segments. (An earlier version ran the macro
+   again at the pick: the superposed and re-simulated figures agreed within 0.001% at tt,
+   -0.0788% and -0.0794%; the second run was dropped for CI time.)
 Figures come from the schematic netlists of the blocks (transistors); once the array is drawn,
 its extraction takes its place through the netlist that the tool hands over. The bench reads
 no size of the array: only its five code pins.
@@ -129,10 +131,11 @@ def cycle_instants(first, count, at):
 
 
 def macro(env, rng, codes, name):
-    """One record of the macro through the codes in turn: (stage one's fit, {code: stage two's fit}).
+    """One record of the macro through the codes in turn: (stage one's fit, stage two's fit).
 
     Each fit is (coefficients, rms residual). Stage one's fit takes every cycle after settling;
-    stage two's takes each code's segment less its first cycle.
+    stage two's takes each code's segment less its first cycle, one alpha a code and beta,
+    gamma, eps2, off2 shared by all segments (jormash_meas.charge.stage_two_codes).
     """
     per = SEGMENT_SETTLE + SEGMENT_CYCLES
     start = RAMP_CYCLES + SETTLE_CYCLES
@@ -170,11 +173,11 @@ def macro(env, rng, codes, name):
     y1 = 2.0 * stream.to_bits(bits[:, 6], vdd) - 1
     y2 = 2.0 * stream.to_bits(bits[:, 7], vdd) - 1
     one = charge.stage_one(np.diff(v1), uu, y1, v1[:-1], VREF)
-    two = {}
+    segments = {}
     for index, code in enumerate(codes):
         cycles = slice(index * per + SEGMENT_SETTLE, (index + 1) * per)
-        two[code] = charge.stage_two(np.diff(v2)[cycles], v1[:-1][cycles], y1[cycles], y2[cycles], v2[:-1][cycles], VREF)
-    return one, two
+        segments[code] = (np.diff(v2)[cycles], v1[:-1][cycles], y1[cycles], y2[cycles], v2[:-1][cycles])
+    return one, charge.stage_two_codes(segments, VREF)
 
 
 def print_stage_one(fit, suffix=""):
@@ -189,7 +192,7 @@ def main():
     env = environment()
     rng = np.random.default_rng(SEED_STIMULUS)
     codes = [0, *charge.BIT_CODES]
-    (one, rms1), two = macro(env, rng, codes, "macro_bits")
+    (one, rms1), (two, rms2) = macro(env, rng, codes, "macro_bits")
     print_stage_one((one, rms1))
     # Stage one's input-referred offset (review R8): the constant step off1 is what an input of
     # off1/a1u would give; in full scale, over Vref (0.8 V differential).
@@ -197,30 +200,25 @@ def main():
     print(f"off1_mv = {one['off1'] * 1e3:.4f}")
     print(f"offset1_mv = {offset_v * 1e3:.4f}")
     print(f"offset1_fs = {offset_fs:.6f}")
-    alpha = {code: two[code][0]["alpha"] for code in codes}
-    gamma = two[charge.MID_CODE][0]["gamma"]
+    alpha, gamma = two["alpha"], two["gamma"]
     alphas = charge.alpha_of_codes(alpha[0], {b: alpha[b] for b in charge.BIT_CODES})
     deltas = [charge.delta(a, one["a1y"], gamma) for a in alphas]
-    before = charge.delta(alpha[charge.MID_CODE], one["a1y"], two[charge.MID_CODE][0]["gamma"])
+    before = charge.delta(alpha[charge.MID_CODE], one["a1y"], gamma)
     for code in codes:
-        c, rms = two[code]
-        print(f"alpha_c{code:02d} = {c['alpha']:.6f}")
-        print(f"fit_rms_c{code:02d}_mv = {rms * 1e3:.4f}")
-    print(f"beta = {two[charge.MID_CODE][0]['beta']:.6f}")
+        print(f"alpha_c{code:02d} = {alpha[code]:.6f}")
+    print(f"fit_rms_stage2_mv = {rms2 * 1e3:.4f}")
+    print(f"beta = {two['beta']:.6f}")
     print(f"gamma = {gamma:.6f}")
-    print(f"eps2 = {two[charge.MID_CODE][0]['eps2']:.3e}")
+    print(f"eps2 = {two['eps2']:.3e}")
     print(f"lsb_pct = {100 * (deltas[31] - deltas[0]) / 31:.4f}")
     print(f"delta_c00_pct = {100 * deltas[0]:.4f}")
     print(f"delta_c31_pct = {100 * deltas[31]:.4f}")
     print(f"gain_error_before_pct = {100 * before:.4f}")
     pick = charge.least_error_code(deltas)
     print(f"pick_code = {pick}")
-    print(f"delta_pick_superposed_pct = {100 * deltas[pick]:.4f}")
-    (one_pick, rms_pick), two_pick = macro(env, rng, [pick], "macro_pick")
-    print_stage_one((one_pick, rms_pick), "_pick")
-    again = two_pick[pick][0]
-    after = charge.delta(again["alpha"], one_pick["a1y"], again["gamma"])
-    print(f"gain_error_after_pct = {100 * after:.4f}")
+    # At the pick, delta from the bits' own alphas, superposed (the array's switches are static,
+    # so the bits' charges add); no second run, for CI time (README, "Runs").
+    print(f"gain_error_after_pct = {100 * deltas[pick]:.4f}")
 
 
 if __name__ == "__main__":

@@ -58,6 +58,36 @@ def stage_two(dv2, v1, y1, y2, v2, vref):
     return fit(dv2, [v1, -y1 * vref, -y2 * vref, -v2, np.ones_like(v1)], names)
 
 
+def stage_two_codes(segments, vref):
+    """alpha for each code, with beta, gamma, eps2 and off2 shared, from one record's segments.
+
+    segments maps each code to its cycles (dv2, v1, y1, y2, v2). Cy2, Cd2 and Cf2 are the same
+    at every code, so one fit over all segments shares beta, gamma, eps2 and off2 and gives each
+    code its own alpha: no short segment alone has to excite every coefficient (ten cycles in
+    which y2 repeats y1 once made a segment's own fit singular). Returns ({"alpha": {code: a},
+    "beta", "gamma", "eps2", "off2"}, rms residual).
+    """
+    codes = list(segments)
+    if not codes:
+        raise MeasurementError("no segment to fit")
+    steps, columns = [], []
+    for index, code in enumerate(codes):
+        dv2, v1, y1, y2, v2 = (np.asarray(x, dtype=float) for x in segments[code])
+        _check_signs(y1, "y1")
+        _check_signs(y2, "y2")
+        if not len(dv2) == len(v1) == len(y1) == len(y2) == len(v2):
+            raise MeasurementError(f"code {code}: the segment's columns differ in length")
+        own = [v1 if other == index else np.zeros_like(v1) for other in range(len(codes))]
+        columns.append(np.column_stack(own + [-y1 * vref, -y2 * vref, -v2, np.ones_like(v1)]))
+        steps.append(dv2)
+    matrix = np.vstack(columns)
+    names = [f"alpha_{code}" for code in codes] + ["beta", "gamma", "eps2", "off2"]
+    found, rms = fit(np.concatenate(steps), matrix.T, names)
+    result = {name: found[name] for name in ("beta", "gamma", "eps2", "off2")}
+    result["alpha"] = {code: found[f"alpha_{code}"] for code in codes}
+    return result, rms
+
+
 def _check_signs(bits, name):
     if not np.isin(bits, (-1.0, 1.0)).all():
         raise MeasurementError(f"{name} must hold only +1 and -1")

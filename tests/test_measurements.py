@@ -76,6 +76,58 @@ def test_stage_two_fit_recovers_its_coefficients():
     assert found["eps2"] == pytest.approx(1e-3, rel=1e-3)
 
 
+def joint_segments(alphas, beta, gamma, eps2, vref=0.8, cycles=10, echo_code=None):
+    """Stage-two segments of one record, one code each; in echo_code's segment y2 repeats y1."""
+    rng = np.random.default_rng(7)
+    v2, segments = 0.05, {}
+    for code, alpha in alphas.items():
+        rows = []
+        for _ in range(cycles):
+            v1 = rng.uniform(-0.6, 0.6)
+            y1 = 1.0 if rng.random() > 0.5 else -1.0
+            y2 = y1 if code == echo_code else (1.0 if v2 >= 0 else -1.0)
+            step = alpha * v1 - beta * y1 * vref - gamma * y2 * vref - eps2 * v2 + 1e-4
+            rows.append((step, v1, y1, y2, v2))
+            v2 += step
+        segments[code] = [np.array(column) for column in zip(*rows)]
+    return segments
+
+
+def test_joint_fit_gives_each_code_its_alpha_where_one_segment_alone_is_singular():
+    alphas = {0: 0.72, 1: 0.73, 8: 0.76, 16: 0.80}
+    segments = joint_segments(alphas, 0.4, 0.41, 1e-3, echo_code=8)
+    with pytest.raises(MeasurementError):
+        charge.stage_two(*segments[8][:4], segments[8][4], 0.8)
+    found, rms = charge.stage_two_codes(segments, 0.8)
+    assert rms < 1e-9
+    for code, alpha in alphas.items():
+        assert found["alpha"][code] == pytest.approx(alpha, rel=1e-6)
+    assert found["gamma"] == pytest.approx(0.41, rel=1e-6)
+    assert found["beta"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_joint_fit_keeps_codes_apart_in_either_order():
+    forward = charge.stage_two_codes(joint_segments({0: 0.72, 16: 0.80}, 0.4, 0.4, 0.0), 0.8)[0]
+    backward = charge.stage_two_codes(joint_segments({16: 0.80, 0: 0.72}, 0.4, 0.4, 0.0), 0.8)[0]
+    for found in (forward, backward):
+        assert found["alpha"][16] == pytest.approx(0.80, rel=1e-6)
+        assert found["alpha"][0] == pytest.approx(0.72, rel=1e-6)
+
+
+def test_joint_fit_refuses_garbled_segments():
+    segments = joint_segments({0: 0.72, 16: 0.80}, 0.4, 0.4, 0.0)
+    bad = dict(segments)
+    bad[16] = [segments[16][0][:-1]] + segments[16][1:]
+    with pytest.raises(MeasurementError):
+        charge.stage_two_codes(bad, 0.8)
+    bad[16] = list(segments[16])
+    bad[16][2] = np.where(segments[16][2] > 0, 0.5, -1.0)
+    with pytest.raises(MeasurementError):
+        charge.stage_two_codes(bad, 0.8)
+    with pytest.raises(MeasurementError):
+        charge.stage_two_codes({}, 0.8)
+
+
 def test_stage_one_fit_keeps_the_signs_of_input_and_dac():
     cycles = 40
     u = 0.4 * np.where(np.arange(cycles) % 3, 1.0, -1.0)

@@ -6,12 +6,20 @@ and -40 to 125 C. Two fully differential first-order SC loops (folded-cascode OT
 switched-capacitor common-mode feedback, StrongARM comparators, transmission-gate switches on a
 two-phase non-overlapping clock) feed a digital combiner that cancels stage one's quantisation
 error; a 5-bit binary cap_mim_m3_1 array in stage two trims the inter-stage gain over about
--8% to +7%, so that the cancellation holds after trim. Every analog block is SPICE on the kit's
-devices, written by hand (the regular clkgen and trim array through small generators in
-`tools/`, committed beside them); the combiner is synthesisable SystemVerilog that runs inside the
-whole-circuit decks through ngspice's d_cosim with Icarus. This first cut is the whole circuit
-on transistors at every corner; the model, the decimator, the logic's flow and the drawn array
-come next (see "Open items").
++-8% (at least 8.7% each way from mid code at typical, extracted), so that the cancellation holds after trim. Every analog block is SPICE on
+the kit's devices, written by hand; the combiner is synthesisable SystemVerilog that runs inside
+the whole-circuit decks through ngspice's d_cosim with Icarus, clocked from the macro's own phi2.
+The whole circuit converts on transistors at every corner; its OTAs hold their gain over the
+integrators' swing at the corners and at the crossings; the trim array and its switches are drawn
+common-centroid with dummies (`layout/trim_array.py`), clean in Magic and KLayout DRC and netgen
+LVS, and every macro bench that holds stage two simulates its extraction. The model, the
+decimator and the logic's flow come next (see "Open items").
+
+![The drawn trim array](docs/img/trim_array.png)
+
+`docs/img/trim_array.png` is drawn by `layout/trim_array.py` (`make layout`): the 8 x 8 block of
+1.05 um units with its dummy ring, Cfix's four 7.58 um plates a side in two cross-coupled groups,
+and below it the static switches (p side left, n side mirrored right) and the code inverters.
 
 ## Block diagram
 

@@ -120,3 +120,51 @@ name the run that made them and whether they come from the schematic or transist
   metal-4 line crosses the other side's plate. It is no gain term, but lowers stage two's
   feedback factor by about 1.5%. The driven plates inp and inn see 24 and 19 fF to vssa and 17 fF
   between them (stage one's load only).
+
+## OTA and bias over the swing, the crossings and mismatch (issue 6, part A)
+
+Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs of this session
+(`crossings/README.md` has the tables and commands).
+
+- **Gain fell over the output swing** (design review R9: 52.9 dB at ss_cold and 38 dB at ff,
+  1.62 V, 125 C at 0.64 V differential). Cause: the PMOS cascodes ran out of Vsd on the upper
+  swing while the top sources held 0.33-0.46 V, more than they need. Fix: top sources of plain
+  pfet_01v8 at L = 4 (low Vdsat at their current, low mismatch), near-weak-inversion lvt cascodes
+  (W = 96, L = 1), and vcasp and vcasn diodes resized so that the top sources and sinks keep
+  70-140 mV above Vdsat and the cascodes get the rest. The smallest gain over +-0.65 V is now
+  69.0 / 67.2 / 68.4 dB at tt / ss_cold / ff_hot, 61.5 dB at ff, 1.62 V, 125 C and 62.4 dB at
+  ss, 1.62 V, 125 C.
+- **Bias devices in triode** (R10: XMPC0 by 0.24 V at ff_hot, XMPC3 at both 1.62 V, 125 C
+  crossings). Cause: XMPC0's Vsd was the lvt unit's gate voltage less vcasp, which fell below its
+  Vdsat where the lvt threshold is low. Fix: plain-pfet mirror units, as the OTA's top sources;
+  that cascode now has 0.7-1.1 V. Smallest margin of every OTA and bias device: 74.2 mV (ff_hot)
+  to 88.7 mV (ss, 1.62 V, 125 C), bias XMN4 or XMP3.
+- **Offset 2.8 mV one sigma** (R8). Cause: an 8 um2 input pair and lvt top sources. Fix: a
+  120 um2 input pair a side (4 x W = 30, L = 1) and plain-pfet L = 4 top sources; 0.95 mV one
+  sigma over 30 draws at tt (ota1 bench, `--samples 30`).
+- **Sinks at L = 4 left stage two stuck after start-up at ff, 125 C** (settle_ns printed its
+  failure value, step -0.011 V, at ff_hot, ff_hot_lowv and ff_hot_caphigh). Cause: the sinks'
+  gate capacitance on the CMFB node (about 1.7 pF against Cc = 0.8 pF) let the output common mode
+  run to 1.3 V during the supply ramp. Fix: sinks, tail and bias unit back at W = 9, L = 2
+  (offset 0.86 -> 0.95 mV).
+- **DC sources in series with the 1 GH anchors, used to set the swing level, stopped the settle
+  transient at ss_cold with "timestep too small"**, even with the loop instance parked. Fix: the
+  levels are set through the DC values of the series Tian sources, which the park already zeroes.
+
+## Measurement and the simulator (issue 6, part B)
+
+- **A tone-and-DC fit followed by a window read 47 dB on ideal streams whose truth is 73 dB**
+  (numpy study of the estimator). Cause: an unweighted fit zeroes the residual's rectangular
+  bins 0 and 1; the window then mixes the record's end effects into the band, where the shaped
+  noise is about 1e8 times weaker than above it. Fix: the fit is made under the same Hann
+  weighting as the residual's spectrum (jormash_meas.tone).
+- **`.option bypass=1` took 0.75 times as long but moved the windowed mean by 3.7e-4 FS at tt**
+  (dc bench, 295 cycles, against the deck's tolerances; stage one's own mean by 4.8e-4 FS).
+  Cause not measured. Not adopted: it is near a tenth of the dc row's limit at tt and was not
+  compared at ss_cold and ff_hot.
+- **Convergence pairs ran on different cell states** (R12): the deck-tolerance runs went through
+  the macro configuration, which simulates the extracted array; the reltol 1e-4 runs through a
+  scratch configuration with the schematic array; at ff_hot the first-cut bias against the old
+  one. Where they agree (dc: exactly at ss_cold, 1.2e-4 FS at ff_hot) it says little; the stage
+  bench at ff_hot read a 1.19 V integrator state on the first-cut OTA, the start-up fault above.
+  Kept open in signoff/pending (convergence).

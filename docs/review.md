@@ -1,15 +1,25 @@
 # jormash review table
 
-The faults found in the plan (the design review of the plan, R1-R6) and in the second review
-of the plan (issue 4, case 1), each with where the project shows it and its state. "Shown"
-names the test, bench or run; figures name the run that made them.
+The faults found in the plan (the design review of the plan, R1-R6), in the second review of
+the plan (issue 4, case 1) and in the review of the first circuit (R7-R15), each with where the
+project shows it and its state. "Shown" names the test, bench or run; figures name the run that
+made them and whether they come from the model, the schematic or the extracted layout.
 
 | id | finding | shown by | state |
 |---|---|---|---|
-| R1 | a tone at exactly 5 kHz makes stage one's error periodic and hides the leak | `jormash_meas.spectrum.sndr_db` refuses an even bin or one not coprime with the record (tests `test_sndr_refuses_an_even_or_out_of_band_bin`); the tone bench uses bin 7 of its record | held for the transistor tone. The model's low-band test (codes 0 and 31 above the best code's) is owed by the model, not built yet |
+| R1 | a tone at exactly 5 kHz makes stage one's error periodic and hides the leak | `jormash_meas.tone` refuses an even bin, one not coprime with the record, or one outside the band (`tests/test_tone_estimator.py`, `test_refuses_an_even_non_coprime_or_out_of_band_bin`); the tone bench uses bin 1 of 1024 (2500 Hz, third harmonic in band) | held for the transistor tone. The model's low-band test (codes 0 and 31 above the best code's) is owed by the model, not built yet |
 | R2 | stage one's leakage floor hides the inter-stage leak in 100 Hz-2 kHz | owed by the model and `make trim` (synthetic-stream tests with eps1 = 5e-4) | open: the model is not built (signoff/pending: model) |
-| R3 | the trim residual must fit the 6 dB row | owed by the model's pick; the trim bench already prints the code of least \|delta(code)\| (`pick_code`) and its superposed delta | open: the model is not built (signoff/pending: model) |
+| R3 | the trim residual must fit the 6 dB row | owed by the model's pick; the trim bench prints the code of least \|delta(code)\| (`pick_code`) and its superposed delta | open: the model is not built (signoff/pending: model) |
 | R4 | the transistor tone bench could take over an hour | the seconds per whole-circuit cycle measured and the tone record sized from them: README, "Runs" | see the README's run table |
-| R5 | the settling budget assumed one pole | the settle bench prints settle_ns with the OTA's gbw_mhz and pm_deg from the same run at ss_cold | see the README's results |
-| R6 | the SC CMFB node and the virtual grounds have no DC path | ota1 and ota2 anchor them with 1 GH inductors, print out_cm_err_mv, and withhold gain_db, pm_deg and cm_pm_deg when it is over 10 mV; whole-circuit transients start from a supply ramp and discard settling cycles | held |
-| I4-1 | OTA2's phase margin was checked only in phi2; in phi1 the loop is about five times faster | ota1 and ota2 break both loops in phi1 and phi2 with that phase's connections (Tian's method for the differential loop, the sinks' return ratio for the common-mode loop) and print the smaller margin as pm_deg / cm_pm_deg; the project's own rows ota1_pm_phi1, ota1_cm_pm_phi1, ota2_pm_phi1, ota2_cm_pm_phi1 hold the phi1 figures | fixed in the OTA (the CMFB sense capacitors, 0.4 pF a side, load the output in both phases); figures in the README |
+| R5 | the settling budget assumed one pole | the settle bench prints settle_ns with the OTA's gbw_mhz and pm_deg from the same run at ss_cold | held; settle bench on the extracted array: README |
+| R6 | the SC CMFB node and the virtual grounds have no DC path | ota1 and ota2 anchor them with 1 GH inductors, print out_cm_err_mv, and withhold gain_db, pm_deg and cm_pm_deg when it is over 10 mV at any swing level (`tests/test_ota_loop_meas.py`, `test_common_mode_error_withholds_gain`); whole-circuit transients start from a supply ramp and discard settling cycles | held |
+| I4-1 | OTA2's phase margin was checked only in phi2; in phi1 the loop is about five times faster | ota1 and ota2 break both loops in phi1 and phi2; the project's own rows ota1_pm_phi1, ota1_cm_pm_phi1, ota2_pm_phi1, ota2_cm_pm_phi1 hold the phi1 figures | held on the new OTA (README) |
+| R7 | a 5 kHz tone makes the least-noise pick nearly blind and biased | owed by the model's search on the seeded white stimulus and its synthetic-stream tests | open: the model is not built (signoff/pending: model) |
+| R8 | the dc row misses under mismatch: OTA1's offset is untrimmed | OTA1 redesigned (120 um2 input pair, plain-pfet L = 4 top sources); the ota1 bench prints offset_mv and the project's row ota1_offset_sigma holds it to 1 mV one sigma over 30 draws at tt (0.95 mV, schematic); the locked dc row runs 5 samples at every corner in CI; the trim bench prints stage one's input-referred offset (offset1_mv) for the model | the rows run in CI: README |
+| R9 | OTA gain was measured only with the outputs at vcm | ota1 and ota2 print the gain at -0.65, -0.325, 0, +0.325 and +0.65 V differential (each the smaller of the two phases) and take the smallest as gain_db (`tests/test_ota_loop_meas.py`, both orders) | met: 67.2-69.0 dB at the corners, 61.5 dB at the lowest crossing (schematic; README, crossings/README.md) |
+| R10 | the crossing ss, 1.62 V, 125 C was never run; bias devices in triode | crossings/crossings.toml holds ss_hot_lowv; the ota1 bench prints sat_margin_mv with the device's name; rows of the project's own: ota_sat_margin (corners) and ota1/ota2 gain and saturation margin at ff, 1.62 V, 125 C and ss, 1.62 V, 125 C | met: smallest margin 73.0 mV (schematic); the comparator, tgate, stage and trim benches were not run again at the crossings on the new circuit (signoff/pending: crossings) |
+| R11 | the transistor SNDR estimator scatters over 20 dB | `jormash_meas.tone`: a Hann-weighted fit of the tone and DC at its known frequency and the residual's in-band power, pooled over four records of 1024 cycles at four tone phases, run side by side by the tone bench; `tests/test_tone_estimator.py`: on 100 ideal MASH 1-1 pooled figures the 5-95% spread is -2.26 / +2.53 dB about a 2^16-sample truth of 73.18 dB, and twice the noise reads 3.01 dB lower | held within the issue's +-3 dB; the architecture's +-2 dB needs six records of 1024 or four of 2048 (signoff/pending: tone_scatter_2db) |
+| R12 | convergence of the whole-circuit runs was shown only at tt | the dc and stage benches at ss_cold and ff_hot with the decks' tolerances and with reltol 1e-4 (design notes) | open: the pairs ran on different cell states (signoff/pending: convergence) |
+| R13 | the trim bench drove stage two from an ideal source | benches/trim.py simulates the macro's analog top (stage one's transistors drive stage two, with clkgen and bias) and fits both stages' charge steps from that run | held |
+| R14 | the drawn array could not be common-centroid with one Cfix plate a side | Cfix in four 7.58 um plates a side and a 1.05 um unit; delta at codes 0, 16, 31 simulated at both cap corners before drawing (design notes); layout/trim_array.py draws it common-centroid with dummies; `signoff run signoff/trim_array.toml`: DRC clean (Magic, KLayout), LVS match, array_range on the extraction; the planted layout fault is caught by LVS | held: README |
+| R15 | CI time grows past its aim | CI's time on 8 cores, recorded in the README with what sets it | see the README's run table |
