@@ -44,74 +44,109 @@ hold the integrator capacitors, the switches and the estimated wire loads.
 
 ## Results
 
-Every figure below is from ngspice on the schematic netlists of all blocks (transistors, with
-junction areas and estimated wire loads; no block is drawn yet). `ci` is `signoff run
-signoff/jormash.toml` inside `.ci/run` on a clean clone of commit 78ae88b in this session.
-Each figure is the worst over the corners and samples that its row names; figures in
-parentheses are at corners that the row does not judge. Limits are the locked specification's.
+`ci` is `.ci/run` on a clean clone of commit f364811 in this session (with an empty HOME):
+`signoff run signoff/trim_array.toml`, then `signoff run signoff/jormash.toml`. Every macro figure
+is from ngspice on the schematic netlists of the blocks (transistors, junction areas, estimated
+wire loads) with the trim array's extraction (`layout`) wherever stage two is in the bench; the
+array's own figures are from its extraction alone. Each figure is the worst, or the range, over
+the corners and samples that its row names; figures in parentheses are at corners that the row
+does not judge. Limits are the locked specification's or, where marked, the project's own.
 
-| row | figure | tt | ss_cold | ff_hot | limit | run |
+| row | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| transistor_sndr | whole circuit, -6 dBFS at 7.5 kHz (bin 3 of 1024), SNDR | 64.18 dB | - | - | >= 62 dB | ci |
-| (beside it) | stage one's own stream, same record | 46.47 dB | - | - | - (the 15 dB test is the model's) | ci |
-| dc_accuracy | windowed mean - 0.3, combined stream | -0.000195 FS | -0.000195 FS | 0.000049 FS | within +-0.005 FS | ci |
-| analog_power | mean supply power while converting | 0.404 mW | (0.353) | (0.481) | <= 1.2 mW at tt | ci |
-| startup | output CM from vcm, 25 cycles after a 10 us ramp | 0.39 mV | 2.32 mV | 1.72 mV | <= 50 mV | ci |
-| stage2_settling | stage two's largest step (0.65 V) to 0.1% | - | 67.2 ns | - | <= 150 ns | ci |
-| (R5, same run) | OTA2 GBW / phase margin at ss_cold | - | 142 MHz / 76.5 deg | - | - | ci |
-| ota1_gain, ota2_gain | OTA DC gain, loaded by its integrator | 66.2 dB | 65.6 dB | 64.9 dB | >= 60 dB | ci |
-| ota1_phase_margin | smaller of phi1 and phi2 | 90.9 deg | 93.8 deg | 87.9 deg | >= 60 deg | ci |
-| ota2_phase_margin | smaller of phi1 and phi2 (phi1 is the smaller) | 83.8 deg | 76.5 deg | 80.5 deg | >= 60 deg | ci |
-| ota1_cm_phase_margin | common-mode loop, smaller phase | 102.1 deg | 106.6 deg | 99.6 deg | >= 45 deg | ci |
-| ota2_cm_phase_margin | common-mode loop, smaller phase | 88.9 deg | 92.4 deg | 87.9 deg | >= 45 deg | ci |
-| ota1/2_pm_phi1 (own rows) | phi1 margins, second review case 1 | 93.7 / 83.8 deg | 95.7 / 76.5 deg | 89.6 / 80.5 deg | >= 60 deg | ci |
-| gain_error_untrimmed (stretch) | delta at mid code 16, 5 mismatch samples | -0.25 to -0.16 % | (0.63 to 0.73 %) | (-1.03 to -0.94 %) | within +-2 % at tt | ci |
-| gain_error_trimmed | delta at the stand-in pick, re-simulated, 5 samples | -0.25 to -0.16 % (code 16) | 0.05 to 0.13 % (code 15) | -0.17 to -0.09 % (code 18) | within +-1 %; open: the model's pick | ci |
+| transistor_sndr | whole circuit, -6 dBFS at 2.5 kHz (bin 1 of 1024), four records pooled | (the CI run had not ended when this was written) | - | - | >= 62 dB | schematic + layout, ci |
+| (beside it) | stage one's own stream, same records | - | - | - | - | schematic + layout, ci |
+| dc_accuracy | windowed mean - 0.3, combined stream: nominal; 5 mismatch samples | -0.000195; -0.00203 to +0.00054 FS | (see note 1) | (see note 1) | within +-0.005 FS | schematic + layout, ci |
+| analog_power | mean supply power while converting | 0.397 mW | - | - | <= 1.2 mW at tt | schematic + layout, ci |
+| startup | output CM from vcm, 25 cycles after a 10 us ramp | 1.43 mV | 0.87 mV | 2.34 mV | <= 50 mV | schematic + layout, ci |
+| stage2_settling | stage two's largest step to 0.1% | - | 67.7 ns | - | <= 150 ns | schematic + layout, ci |
+| (R5, same run) | OTA2 GBW / phase margin at ss_cold | - | 154 MHz / 67.5 deg | - | - | schematic, ci |
+| ota1_gain, ota2_gain | smallest DC gain over 0 to +-0.65 V differential, loaded | 69.0 dB | 67.2 dB | 68.4 dB | >= 60 dB | schematic, ci |
+| ota1_gain_ff_lowv, ota1_gain_ss_hot (own) | the same at ff, 1.62 V, 125 C and ss, 1.62 V, 125 C | - | 62.4 dB (125 C) | 61.5 dB (1.62 V) | >= 60 dB | schematic, ci |
+| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing | 82.2 mV | 84.3 mV | 74.2 mV | >= 50 mV | schematic, ci |
+| (own, crossings) | the same at ss, 1.62 V, 125 C and ff, 1.62 V, 125 C | - | 88.7 mV | 73.0 mV | >= 50 mV | schematic, ci |
+| ota1_offset_sigma (own) | OTA1 input-referred offset, one sigma, 30 draws | 0.89 mV | (0.91 mV) | (0.89 mV) | <= 1 mV | schematic, ci (ss_cold, ff_hot: `signoff sim`, note 1) |
+| ota1_phase_margin | smaller of phi1 and phi2 | 73.9 deg | 75.6 deg | 72.4 deg | >= 60 deg | schematic, ci |
+| ota2_phase_margin | smaller of phi1 and phi2 (phi1 is the smaller) | 72.0 deg | 67.5 deg | 70.2 deg | >= 60 deg | schematic, ci |
+| ota1_cm_phase_margin | common-mode loop, smaller phase | 91.7 deg | 93.3 deg | 90.6 deg | >= 45 deg | schematic, ci |
+| ota2_cm_phase_margin | common-mode loop, smaller phase | 78.1 deg | 80.4 deg | 79.3 deg | >= 45 deg | schematic, ci |
+| ota1/2_pm_phi1 (own) | phi1 margins | 79.5 / 72.0 deg | 80.4 / 67.5 deg | 77.5 / 70.2 deg | >= 60 deg | schematic, ci |
+| clkgen_gap_after_delay (own) | delayed phase falls before the other rises, at -40 and 125 C | 3.47 ns | 4.60 ns | 2.81 ns (-40 C) | >= 1 ns | schematic, ci |
+| gain_error_untrimmed (stretch) | delta at mid code 16, 5 mismatch samples | -0.07 to +0.07 % | (+1.83 to +1.97 %) | (-1.86 to -1.72 %) | within +-2 % at tt | schematic + layout, ci |
+| gain_error_trimmed | delta at the stand-in pick (least \|delta\|), 5 samples | -0.07 to +0.07 % (code 16) | -0.11 to +0.03 % (code 13) | -0.19 to +0.26 % (codes 19, 20) | within +-1 %; open: the model's pick | schematic + layout, ci |
+| (trim bench, beside it) | delta at codes 0 / 31; stage one's input-referred offset | -9.3 / +8.6 %; -1.40 to +0.69 mV | -8.6 / +11.7 %; -1.17 to +0.95 mV | -10.0 / +5.8 %; -1.54 to +0.76 mV | - | schematic + layout, ci |
+| array_range (trim_array) | the array alone: smaller of its two ranges from mid code | 8.69 % | 9.64 % | 7.79 % | >= 6 % | layout (extracted), ci |
 | model rows | model_sndr, model_low_band_noise, model_agreement | - | - | - | model not built | - |
 
-Block figures (block benches, `signoff sim` during design, schematic): comparator decision
-0.89 / 2.09 / 0.66 ns at 1 mV (tt / ss_cold / ff_hot); clkgen gap 6.6 / 7.6 / 6.9 ns, phases
-188 ns, phiXd delay 2.5 / 3.0 / 2.3 ns; tgate R_on at 0.8 V 0.26 / 1.43 / 0.21 kohm; bias
-50 uA with ibias; each OTA 82 uA at tt. The trim range at tt is -8.1 % (code 0) to +7.3 % (code
-31), 0.50 % a step (trim bench, sim). Crossings: `crossings/README.md`.
+Note 1: the locked dc row asks for 5 mismatch samples at every corner; `signoff run` ran the
+row's samples and its nominal run at tt only, and no dc run at ss_cold or ff_hot (ci). What stands
+in (signoff/pending, dc_accuracy_corners): the dc bench at ss_cold and ff_hot without mismatch
+(`signoff sim`, this session: see signoff/pending), OTA1's offset sigma at ss_cold and ff_hot (0.91 and
+0.89 mV over 30 draws, ota1 bench, `signoff sim ... --corner ff_hot,ss_cold`), and stage one's
+input-referred offset that the trim bench reads under 5 samples at each corner (ci, above):
+at most 1.54 mV, 0.0019 FS.
+
+The drawn array (`signoff run signoff/trim_array.toml`, ci): Magic and KLayout DRC clean, LVS
+match, 6401 um2; the planted layout fault (one unit moved to the neighbouring bit) is caught by
+LVS. Array bench on the extraction (ci): lsb 0.579 / 0.642 / 0.518 % and largest step error
+0.041 / 0.041 / 0.048 % at tt / ss_cold / ff_hot.
+
+Block figures (block benches, `signoff sim` during design, schematic, the first circuit unless
+said): comparator decision 0.89 / 2.09 / 0.66 ns at 1 mV (tt / ss_cold / ff_hot); clkgen gap
+6.6 / 7.6 / 6.9 ns, phases 188 ns, phiXd delay 2.5 / 3.0 / 2.3 ns; tgate R_on at 0.8 V 0.26 /
+1.43 / 0.21 kohm (worst 3.05 kohm near 0.89 V at ss_cold, shown harmless by the settling figure:
+design notes); bias 49-52 uA with ibias and each OTA 78-82 uA (new circuit). Crossings:
+`crossings/README.md`.
 
 ## Running it
 
 - The main job, the macro at typical (the dc and tone benches on transistors, then their
-  table): `make macro` (the two benches side by side; the tone bench takes 30 to 50 minutes).
-- The tests, as CI runs them: `make test`: the measurement code's tests (pytest), then the
-  whole sign-off, `signoff run signoff/jormash.toml`, then the open items.
-- Also: `make blocks` (each block's own bench at `CORNER=tt`, `ss_cold` or `ff_hot`),
-  `make trim` (the inter-stage gain from the block simulations at one corner), `make crossings`
-  (each block's shortest bench at the crossing corners of `crossings/crossings.toml`; the
-  figures of this session's run are in `crossings/README.md`).
+  table): `make macro` (the tone bench runs four records side by side, about an hour).
+- The tests, as CI runs them: `make test`: the measurement code's tests (pytest), the drawn
+  array (`make layout`), then the whole sign-off of both configurations, `signoff run
+  signoff/trim_array.toml` (Magic and KLayout DRC, netgen LVS, extraction, the array's range on
+  it, the planted layout fault) and `signoff run signoff/jormash.toml` (the macro, with the
+  extracted array in every bench that holds stage two), then the open items.
+- Also: `make layout` (build/gds/trim_array.gds, never committed, and docs/img/trim_array.png),
+  `make blocks` (each block's own bench at `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim` (the
+  inter-stage gain from the macro's transistors at one corner), `make crossings` (each block's
+  shortest bench at the crossing corners of `crossings/crossings.toml`; figures in
+  `crossings/README.md`).
 
 ## Tools it needs
 
 - ngspice 45 with XSPICE and the Icarus bridge (`d_cosim`, `ivlng.so`); Icarus Verilog 13.
+- Magic, Netgen, KLayout and a Python with the klayout module (`$PYTHON_EXE`), for the drawn array.
 - The SKY130 kit (`$PDK_ROOT/sky130A`, its combined ngspice models).
 - Python 3 with numpy and pytest (`.ci/run` installs them).
 - `signoff`, the project's sign-off tool, which judges the benches' figures against the locked
-  specification (`signoff/jormash.limits.toml`, an unchanged copy of the lock). Its last line
+  specification (`signoff/jormash.limits.toml` and `signoff/trim_array.limits.toml`, unchanged
+  copies of the lock). Its last line
   is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is on the pending list.
 
 ## Open items
 
 `signoff/pending` lists every row not met and every part of the specification not built yet
-(the model and its trim search, the decimator and the logic's flow, the drawn array, the
-crossings, three of the four planted faults); CI prints it at the end of `make test`.
+(the model and its trim search, the decimator and the logic's flow, the datasheet, two of the
+four planted faults) and the project's own open items (crossings not all run again on the new
+circuit, R12's convergence pairs, the tone estimator's scatter against the architecture's
++-2 dB); CI prints it at the end of `make test`.
 
 ## Runs
 
 | run | what | time |
 |---|---|---|
-| CI (`.ci/run`, 8 cores), commit 78ae88b | pytest, then `signoff run` whole | 55 min (3328 s); the spec check 3320 s. Over the 30 minutes the specification aims at, within the 120 allowed |
-| whole-circuit rate (review R4) | dc bench at tt: 295 cycles (6 ramp + 32 settling + 256 + 1) in 8 min 17 s, alone on the machine | 1.7 s a cycle |
-| tone bench at tt | 6 + 64 + 1024 + 1 cycles | 31 min in the CI run (it started 25 min in, behind the trim runs) |
-| dc bench | 295 cycles, each corner | 8-10 min |
-| trim bench | stage one 33 cycles, stage two 79 + 24 cycles (ramps included), at reltol 1e-4 | 3.4 min at tt alone; up to 25 min at ff_hot in CI |
+| CI (`.ci/run`, 8 cores), commit f364811, in this session | pytest, `make layout`, `signoff run` of both configurations (the macro's with `-j 8`) | (not ended when this was written) |
+| trim_array configuration | DRC (Magic, KLayout), LVS, extraction, the array bench at three corners, the layout fault | about 30 s |
+| trim bench (15 runs: 3 corners x 5 samples) | the macro, 6 ramp + 6 settling + 6 codes x 11 cycles + 1, reltol 1e-4 | 7 min each, the first 14 minutes of the run, 8 at once |
+| dc bench (6 runs at tt: nominal and 5 samples) | 295 cycles (6 ramp + 32 settling + 256 + 1) | 29-33 min each, 11 processes on 8 cores |
+| tone bench (one run of four records side by side) | 4 x (6 + 64 + 1024 + 1) cycles | (not ended when this was written), from 14 minutes into the run |
+| whole-circuit rate | the dc deck, 41 cycles with its ramp, tt, alone on the machine (`signoff sim`, this session) | 3.2 s a cycle (the first circuit: 3.1 s, run beside four others); the first CI's 1.7 s a cycle was not reproduced here |
 
-The tone record is 1024 cycles, not the architecture's 4096: at 1.7 s a cycle 4096 would take
-about two hours, and no record shorter than 1024 leaves noise bins in the band beside DC's and
-the tone's (review R4; design notes).
+What sets CI's time: the whole-circuit decks (dc and tone) at about 3 s a cycle on one thread,
+which XSPICE's trtol of 1 sets (the combiner runs as logic in the decks; design notes), and the
+order in which the sign-off starts runs (that of the locked rows, the trim runs first). In the
+run above, the macro's run started its runs 8 at once, the tone bench's four records counting as
+one, so that up to 11 processes shared the 8 cores. `.option bypass=1` would take 0.75 times as long, but moved the windowed
+mean by 3.7e-4 FS at tt and was not compared at ss_cold and ff_hot (design notes), so it is not used.

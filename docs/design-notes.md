@@ -168,3 +168,20 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   one. Where they agree (dc: exactly at ss_cold, 1.2e-4 FS at ff_hot) it says little; the stage
   bench at ff_hot read a 1.19 V integrator state on the first-cut OTA, the start-up fault above.
   Kept open in signoff/pending (convergence).
+
+## Lead's integration (issue 6)
+
+- **The trim bench failed at every run of the first clean-clone CI** with "the record does not
+  excite every coefficient". Cause: stage two was fitted segment by segment, ten cycles a code;
+  in code 8's segment y2 repeated y1 cycle for cycle (tt, sample 1), so the two DAC columns were
+  one. Fix: one fit over all segments of the record, one alpha a code and beta, gamma, eps2, off2
+  shared (jormash_meas.charge.stage_two_codes, with a test on exactly that case). On that CI
+  run's own records it gives fit residuals of 2-5 uV and delta -9.3% / +8.6% at codes 0 / 31 at
+  tt and -8.6% / +11.7% at ss_cold (extracted array).
+- **The switches' worst on-resistance (3.05 kohm for tgate, 1.53 kohm for tgate_trim, near
+  0.89 V at ss_cold; budgets 2 and 1 kohm at 0.8 V, where they are 1.43 and 0.71 kohm) is left as
+  it is, shown harmless by the settling figure**: the settle bench at ss_cold runs stage two with
+  these switches, with its bottom plates moving between v1 (0.4-1.2 V) and vcm and its top
+  plates at vcm, through the worst region, and settles its largest step to 0.1% in 67.7 ns
+  (schematic, new OTA) and 68.8 ns (extracted array) against 150 ns. Stage one's sampling time
+  constant at the worst resistance is 3.05 kohm x 0.5 pF = 1.5 ns in a 185 ns phase.
