@@ -56,7 +56,7 @@ does not judge. Limits are the locked specification's or, where marked, the proj
 |---|---|---|---|---|---|---|
 | transistor_sndr | whole circuit, -6 dBFS at 2.5 kHz (bin 1 of 1024), four records pooled | (the CI run had not ended when this was written) | - | - | >= 62 dB | schematic + layout, ci |
 | (beside it) | stage one's own stream, same records | - | - | - | - | schematic + layout, ci |
-| dc_accuracy | windowed mean - 0.3, combined stream: nominal; 5 mismatch samples | -0.000195; -0.00203 to +0.00054 FS | (see note 1) | (see note 1) | within +-0.005 FS | schematic + layout, ci |
+| dc_accuracy | windowed mean - 0.3, combined stream: nominal; 5 mismatch samples | -0.000195; -0.00203 to +0.00054 FS | (-0.000195, nominal; note 1) | (-0.000073, nominal; note 1) | within +-0.005 FS | schematic + layout, ci |
 | analog_power | mean supply power while converting | 0.397 mW | - | - | <= 1.2 mW at tt | schematic + layout, ci |
 | startup | output CM from vcm, 25 cycles after a 10 us ramp | 1.43 mV | 0.87 mV | 2.34 mV | <= 50 mV | schematic + layout, ci |
 | stage2_settling | stage two's largest step to 0.1% | - | 67.7 ns | - | <= 150 ns | schematic + layout, ci |
@@ -81,7 +81,7 @@ does not judge. Limits are the locked specification's or, where marked, the proj
 Note 1: the locked dc row asks for 5 mismatch samples at every corner; `signoff run` ran the
 row's samples and its nominal run at tt only, and no dc run at ss_cold or ff_hot (ci). What stands
 in (signoff/pending, dc_accuracy_corners): the dc bench at ss_cold and ff_hot without mismatch
-(`signoff sim`, this session: see signoff/pending), OTA1's offset sigma at ss_cold and ff_hot (0.91 and
+(`signoff sim signoff/jormash.toml dc --corner ss_cold,ff_hot --samples 0`, this session, commit 0d834a6 cells: -0.000195 FS at ss_cold and -0.000073 FS at ff_hot), OTA1's offset sigma at ss_cold and ff_hot (0.91 and
 0.89 mV over 30 draws, ota1 bench, `signoff sim ... --corner ff_hot,ss_cold`), and stage one's
 input-referred offset that the trim bench reads under 5 samples at each corner (ci, above):
 at most 1.54 mV, 0.0019 FS.
