@@ -185,3 +185,9 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   plates at vcm, through the worst region, and settles its largest step to 0.1% in 67.7 ns
   (schematic, new OTA) and 68.8 ns (extracted array) against 150 ns. Stage one's sampling time
   constant at the worst resistance is 3.05 kohm x 0.5 pF = 1.5 ns in a 185 ns phase.
+- **Convergence of the dc bench (R12), on the final cells with the extracted array**: the dc
+  bench at ss_cold and ff_hot without mismatch read -0.000195 and -0.000073 FS with the decks'
+  tolerances (reltol 1e-3, trtol 1 as XSPICE sets it; `signoff sim signoff/jormash.toml dc
+  --corner ss_cold,ff_hot --samples 0`, 24 min) and the same to six digits with reltol 1e-4
+  (the same deck with `.option reltol=1e-4`, 55 min); analog power 0.34306 / 0.34304 mW and
+  0.46991 / 0.46980 mW. The decks keep their tolerances.

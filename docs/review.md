@@ -19,7 +19,7 @@ made them and whether they come from the model, the schematic or the extracted l
 | R9 | OTA gain was measured only with the outputs at vcm | ota1 and ota2 print the gain at -0.65, -0.325, 0, +0.325 and +0.65 V differential (each the smaller of the two phases) and take the smallest as gain_db (`tests/test_ota_loop_meas.py`, both orders) | met: 67.2-69.0 dB at the corners, 61.5 dB at the lowest crossing (schematic; README, crossings/README.md) |
 | R10 | the crossing ss, 1.62 V, 125 C was never run; bias devices in triode | crossings/crossings.toml holds ss_hot_lowv; the ota1 bench prints sat_margin_mv with the device's name; rows of the project's own: ota_sat_margin (corners) and ota1/ota2 gain and saturation margin at ff, 1.62 V, 125 C and ss, 1.62 V, 125 C | met: smallest margin 73.0 mV (schematic); the comparator, tgate, stage and trim benches were not run again at the crossings on the new circuit (signoff/pending: crossings) |
 | R11 | the transistor SNDR estimator scatters over 20 dB | `jormash_meas.tone`: a Hann-weighted fit of the tone and DC at its known frequency and the residual's in-band power, pooled over four records of 1024 cycles at four tone phases, run side by side by the tone bench; `tests/test_tone_estimator.py`: on 100 ideal MASH 1-1 pooled figures the 5-95% spread is -2.26 / +2.53 dB about a 2^16-sample truth of 73.18 dB, and twice the noise reads 3.01 dB lower | held within the issue's +-3 dB; the architecture's +-2 dB needs six records of 1024 or four of 2048 (signoff/pending: tone_scatter_2db) |
-| R12 | convergence of the whole-circuit runs was shown only at tt | the dc and stage benches at ss_cold and ff_hot with the decks' tolerances and with reltol 1e-4 (design notes) | open: the pairs ran on different cell states (signoff/pending: convergence) |
+| R12 | convergence of the whole-circuit runs was shown only at tt | the dc bench at ss_cold and ff_hot on the final cells with the decks' tolerances and with reltol 1e-4: the same windowed mean to six digits (design notes, README) | held for the dc bench; the stage bench's pairs ran on different cell states (signoff/pending: convergence) |
 | R13 | the trim bench drove stage two from an ideal source | benches/trim.py simulates the macro's analog top (stage one's transistors drive stage two, with clkgen and bias) and fits both stages' charge steps from that run | held |
 | R14 | the drawn array could not be common-centroid with one Cfix plate a side | Cfix in four 7.58 um plates a side and a 1.05 um unit; delta at codes 0, 16, 31 simulated at both cap corners before drawing (design notes); layout/trim_array.py draws it common-centroid with dummies; `signoff run signoff/trim_array.toml`: DRC clean (Magic, KLayout), LVS match, array_range on the extraction; the planted layout fault is caught by LVS | held: README |
 | R15 | CI time grows past its aim | CI's time on 8 cores, recorded in the README with what sets it | see the README's run table |
