@@ -54,8 +54,8 @@ does not judge. Limits are the locked specification's or, where marked, the proj
 
 | row | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| transistor_sndr | whole circuit, -6 dBFS at 2.5 kHz (bin 1 of 1024), four records pooled | (the CI run had not ended when this was written) | - | - | >= 62 dB | schematic + layout, ci |
-| (beside it) | stage one's own stream, same records | - | - | - | - | schematic + layout, ci |
+| transistor_sndr | whole circuit, -6 dBFS at 2.5 kHz (bin 1 of 1024), four records pooled | 74.17 dB (records 73.4, 79.6, 77.1, 71.2) | - | - | >= 62 dB | schematic + layout, ci |
+| (beside it) | stage one's own stream, same records | 47.61 dB | - | - | - | schematic + layout, ci |
 | dc_accuracy | windowed mean - 0.3, combined stream: nominal; 5 mismatch samples | -0.000195; -0.00203 to +0.00054 FS | (-0.000195, nominal; note 1) | (-0.000073, nominal; note 1) | within +-0.005 FS | schematic + layout, ci |
 | analog_power | mean supply power while converting | 0.397 mW | - | - | <= 1.2 mW at tt | schematic + layout, ci |
 | startup | output CM from vcm, 25 cycles after a 10 us ramp | 1.43 mV | 0.87 mV | 2.34 mV | <= 50 mV | schematic + layout, ci |
@@ -137,11 +137,11 @@ circuit, R12's convergence pairs, the tone estimator's scatter against the archi
 
 | run | what | time |
 |---|---|---|
-| CI (`.ci/run`, 8 cores), commit f364811, in this session | pytest, `make layout`, `signoff run` of both configurations (the macro's with `-j 8`) | (not ended when this was written) |
+| CI (`.ci/run`, 8 cores), commit f364811, in this session | pytest, `make layout`, `signoff run` of both configurations (the macro's with `-j 8`) | 109 min (make test 6512 s; SIGNOFF PASS trim_array, SIGNOFF OPEN jormash); four runs of the lead's beside it for its last hour; near the 120-minute limit |
 | trim_array configuration | DRC (Magic, KLayout), LVS, extraction, the array bench at three corners, the layout fault | about 30 s |
 | trim bench (15 runs: 3 corners x 5 samples) | the macro, 6 ramp + 6 settling + 6 codes x 11 cycles + 1, reltol 1e-4 | 7 min each, the first 14 minutes of the run, 8 at once |
 | dc bench (6 runs at tt: nominal and 5 samples) | 295 cycles (6 ramp + 32 settling + 256 + 1) | 29-33 min each, 11 processes on 8 cores |
-| tone bench (one run of four records side by side) | 4 x (6 + 64 + 1024 + 1) cycles | (not ended when this was written), from 14 minutes into the run |
+| tone bench (one run of four records side by side) | 4 x (6 + 64 + 1024 + 1) cycles | about 97 min (14 to 109 min into the run), from 14 minutes into the run |
 | whole-circuit rate | the dc deck, 41 cycles with its ramp, tt, alone on the machine (`signoff sim`, this session) | 3.2 s a cycle (the first circuit: 3.1 s, run beside four others); the first CI's 1.7 s a cycle was not reproduced here |
 
 What sets CI's time: the whole-circuit decks (dc and tone) at about 3 s a cycle on one thread,
