@@ -2,7 +2,8 @@ jormash dc: whole circuit on transistors, DC input u = 0.3, triangular-window me
 * Row dc_accuracy: 256 cycles of the combined stream after 32 settling cycles, averaged
 * with the 128-by-128 triangular window (jormash_meas.window, run as this bench's post),
 * minus u; offset untrimmed. Row analog_power: the supply's mean power over the
-* converting run. Source of every figure: transistors (schematic netlists of all blocks).
+* converting run. Source of every figure: transistors (schematic netlists of the blocks, the
+* trim array's extraction).
 .param tramp={6*T} code=16 u=0.3 nsettle=32 nwin=256
 .include include/surround.sp
 .include include/combiner.sp

@@ -3,7 +3,8 @@
 
 Row transistor_sndr (typical only). Runs at one corner and sample, as the sign-off tool calls
 it, with the kit's models in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST; works in
-$SIGNOFF_DIR. Source of every figure: transistors (schematic netlists of all blocks).
+$SIGNOFF_DIR. Source of every figure: transistors (schematic netlists of the blocks, the trim array's
+extraction).
 
 Four records run side by side, each its own one-thread ngspice process: the whole macro
 (benches/include/surround.sp, the combiner of benches/include/combiner.sp as logic), mid trim

@@ -19,8 +19,9 @@ in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST; works in $SIGNOFF_DI
    that code, superposed from the same run's bit segments. (An earlier version ran the macro
    again at the pick: the superposed and re-simulated figures agreed within 0.001% at tt,
    -0.0788% and -0.0794%; the second run was dropped for CI time.)
-Figures come from the schematic netlists of the blocks (transistors); once the array is drawn,
-its extraction takes its place through the netlist that the tool hands over. The bench reads
+Figures come from the schematic netlists of the blocks (transistors) with the trim array's
+extraction, which the tool hands over in $SIGNOFF_NETLIST (signoff/jormash.toml gives the array
+its layout). The bench reads
 no size of the array: only its five code pins.
 """
 
