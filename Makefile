@@ -6,15 +6,25 @@ PYTHON   ?= python3
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all rtl test measure-tests signoff macro blocks trim crossings pending layout clean
+.PHONY: all rtl test measure-tests signoff macro blocks trim crossings pending layout logic flow clean
 
 all: rtl
 
-# The combiner as Icarus code for d_cosim in the whole-circuit decks.
-rtl: build/rtl/combiner.vvp
+RTL_SV := rtl/combiner.sv rtl/sinc3_dec64.sv rtl/jormash_dig.sv
+
+# The combiner as Icarus code for d_cosim in the whole-circuit decks; the logic top compiled by
+# Icarus and read by Yosys (read_slang, as the flow reads it) and mapped to generic gates: a
+# check that it elaborates and synthesises, with its cell count in the log.
+rtl: build/rtl/combiner.vvp build/rtl/jormash_dig.vvp build/rtl/jormash_dig.yosys.log
 build/rtl/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
+build/rtl/jormash_dig.vvp: $(RTL_SV)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s jormash_dig -o $@ $^
+build/rtl/jormash_dig.yosys.log: $(RTL_SV)
+	@mkdir -p $(@D)
+	yosys -q -l $@ -p 'read_slang $^ --top jormash_dig; synth -top jormash_dig; check -assert; stat'
 
 # What CI runs: the measurement code's tests, then the whole sign-off of both configurations,
 # then the open items.
@@ -51,6 +61,15 @@ blocks: layout
 # Inter-stage gain from the block simulations at one corner (the model's search comes later).
 trim: layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+# The logic's benches: Icarus against the model's streams, and reset from an undefined start.
+logic: rtl
+	signoff sim $(CONFIG) logic reset --out build/logic
+
+# The logic's stock OpenROAD flow (ORFS at $(FLOW_HOME), sky130hd) with its timing at the slow
+# and fast corners; everything it writes goes to build/flow.
+flow:
+	bash flow/run.sh
 
 # Each block's shortest bench once at the crossings (crossings/crossings.toml), outside CI;
 # the figures are written up in crossings/README.md.
