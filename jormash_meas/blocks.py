@@ -8,6 +8,7 @@ record (stage_record) whose charge steps give stage one's and stage two's coeffi
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -32,7 +33,7 @@ INPUT_RANGE = 0.6        # FS: |v1| <= a1*(1 + 0.6)*Vref = 0.64 V, inside the OT
 
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp")}
     except KeyError as error:
         sys.exit(f"{error} is not set; the sign-off tool runs this bench")
 
@@ -111,14 +112,36 @@ def cycle_instants(first, count, at):
     return (first + np.arange(count)) * T + at * T / STEPS_PER_CYCLE
 
 
-def stage_record(env, rng, codes, name):
+SAVES = ["xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n", "vinp", "vinn", "y1", "y2"]
+
+
+def record_samples(record, cycles, vdd):
+    """A stage record's samples from its wrdata file (the SAVES vectors), over `cycles` cycles from
+    the first measured one: u[n] (FS), v1[n], v2[n] (volts, `cycles` of them) and y1[n], y2[n]
+    (+-1, one fewer)."""
+    start = RAMP_CYCLES + SETTLE_CYCLES
+    times, values = stream.read_columns(record, len(SAVES))
+    # State: late in phi1, when OTA1 holds v1[n] (loaded by Cs2) and stage two holds v2[n];
+    # the bits: early in phi2, when the latches hold what the comparators decided on v1[n], v2[n].
+    state = stream.sample(times, values, cycle_instants(start, cycles, STATE_AT), T * 1e-3)
+    bits = stream.sample(times, values, cycle_instants(start, cycles - 1, DAC_AT), T * 1e-3)
+    return {"u": (state[:-1, 4] - state[:-1, 5]) / VREF,
+            "v1": state[:, 0] - state[:, 1], "v2": state[:, 2] - state[:, 3],
+            "y1": 2.0 * stream.to_bits(bits[:, 6], vdd) - 1, "y2": 2.0 * stream.to_bits(bits[:, 7], vdd) - 1}
+
+
+def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=None):
     """One record of the macro through the codes in turn: (stage one's fit, stage two's fit).
 
     Each fit is (coefficients, rms residual). Stage one's fit takes every cycle after settling;
     stage two's takes each code's segment less its first cycle, one alpha a code and beta,
     gamma, eps2, off2 shared by all segments (jormash_meas.charge.stage_two_codes).
+    segment_cycles: measured cycles a code (a single code's record needs more than the default
+    to fit stage one's four and stage two's five coefficients with margin).
+    samples: a dict, if given, that receives the sampled record: u[n] (FS), v1[n], v2[n] (volts,
+    one more than the bits) and y1[n], y2[n] (+-1) from the first measured cycle on.
     """
-    per = SEGMENT_SETTLE + SEGMENT_CYCLES
+    per = SEGMENT_SETTLE + segment_cycles
     start = RAMP_CYCLES + SETTLE_CYCLES
     total = start + per * len(codes) + 1
     ramp = RAMP_CYCLES * T
@@ -141,21 +164,237 @@ def stage_record(env, rng, codes, name):
             when = (start + index * per - 1 + 0.75) * T
             text += f" {when:.9g} {levels[index - 1]:.6g} {when + 1e-9:.9g} {levels[index]:.6g}"
         lines += [f"Vt{bit} t{bit}_s 0 {text})", f"Rt{bit} t{bit}_s t{bit} 1k"]
-    saves = ["xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n", "vinp", "vinn", "y1", "y2"]
-    record = run(name, deck(f"macro record, codes {codes}", "\n".join(lines), saves, total * T, env), env)
-    times, values = stream.read_columns(record, len(saves))
-    # State: late in phi1, when OTA1 holds v1[n] (loaded by Cs2) and stage two holds v2[n];
-    # the bits: early in phi2, when the latches hold what the comparators decided on v1[n], v2[n].
-    state = stream.sample(times, values, cycle_instants(start, total - start, STATE_AT), T * 1e-3)
-    bits = stream.sample(times, values, cycle_instants(start, total - start - 1, DAC_AT), T * 1e-3)
-    v1 = state[:, 0] - state[:, 1]
-    v2 = state[:, 2] - state[:, 3]
-    uu = (state[:-1, 4] - state[:-1, 5]) / VREF
-    y1 = 2.0 * stream.to_bits(bits[:, 6], vdd) - 1
-    y2 = 2.0 * stream.to_bits(bits[:, 7], vdd) - 1
+    record = run(name, deck(f"macro record, codes {codes}", "\n".join(lines), SAVES, total * T, env), env)
+    found = record_samples(record, total - start, vdd)
+    if samples is not None:
+        samples.update(found)
+    uu, v1, v2, y1, y2 = (found[key] for key in ("u", "v1", "v2", "y1", "y2"))
     one = charge.stage_one(np.diff(v1), uu, y1, v1[:-1], VREF)
     segments = {}
     for index, code in enumerate(codes):
         cycles = slice(index * per + SEGMENT_SETTLE, (index + 1) * per)
         segments[code] = (np.diff(v2)[cycles], v1[:-1][cycles], y1[cycles], y2[cycles], v2[:-1][cycles])
     return one, charge.stage_two_codes(segments, VREF)
+
+
+# ---- The model's other parameters from block simulations (issue 7, part A) ----------------------
+
+FIGURE_LINE = r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$"
+
+
+def figures(text):
+    """The "name = number" lines of a run's output, as a dict (a non-number is skipped)."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(FIGURE_LINE, line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def block_deck(env, path, name, mismatch=True):
+    """A block bench deck (a plain deck that the sign-off would run) run here through the header
+    and the netlist: its title line, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, then the rest as written.
+    mismatch=False runs it on a copy of the header with the kit's mismatch switch at 0 (the
+    corner's nominal devices). Returns its printed figures; ngspice errors raise."""
+    folder = Path(env["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = env["header"]
+    if not mismatch:
+        text, count = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", ".param MC_MM_SWITCH=0",
+                              Path(header).read_text())
+        if count != 1:
+            raise MeasurementError(f"{header}: no single '.param MC_MM_SWITCH=' line to switch mismatch off")
+        header = folder / "header_no_mismatch.spice"
+        header.write_text(text)
+    lines = Path(path).read_text().splitlines()
+    text = "\n".join([lines[0], f'.include "{header}"', f'.include "{env["netlist"]}"', *lines[1:]]) + "\n"
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode != 0 or failed:
+        raise MeasurementError(f"ngspice failed in {folder}: {failed[:1] or done.returncode}")
+    return figures(done.stdout)
+
+
+def comparator_delay_ns(env):
+    """The comparator's slowest small-input decision time (ns), clock edge to output at vdd/2.
+
+    From its block bench (benches/blocks/comparator.sp: +-1 mV differential decisions after
+    full-scale ones, each output loaded as in the macro), run at the corner of env with the
+    kit's mismatch off: under a mismatch sample the bench's 1 mV inputs lie inside the
+    comparator's own offset (tt sample 1 decided one of them wrongly and the bench read
+    1563 ns), and the model has no comparator offset; so the figure is the decision time at
+    1 mV of overdrive on the corner's nominal devices. One figure serves both comparators (the
+    same cell, loads alike). About 12 s of one core.
+    """
+    found = block_deck(env, ROOT / "benches" / "blocks" / "comparator.sp", "comparator", mismatch=False)
+    if found.get("correct") != 1.0:
+        raise MeasurementError(f"the comparator block decided wrongly (correct = {found.get('correct')})")
+    delay = found.get("decide_ns")
+    if delay is None or not 0 < delay < T * 1e9:
+        raise MeasurementError(f"the comparator block gave no decision time (decide_ns = {delay})")
+    return delay
+
+
+def phase_budget_ns(env):
+    """The comparators' budget (ns): phi1's rise to phi2's rise, phi1's width plus the gap after it.
+
+    From the clock generator's block bench (benches/blocks/clkgen.sp, each phase loaded with
+    150 fF), at the corner of env. About 5 s of one core.
+    """
+    found = block_deck(env, ROOT / "benches" / "blocks" / "clkgen.sp", "clkgen")
+    if "phi1_ns" not in found or "gap12_ns" not in found:
+        raise MeasurementError("the clkgen block gave no phi1 width or gap")
+    budget = found["phi1_ns"] + found["gap12_ns"]
+    if not 0 < budget < T * 1e9:
+        raise MeasurementError(f"phase budget {budget} ns is outside one period")
+    return budget
+
+
+# Capacitors as the kit's typical model gives them (tools-and-traps: cap_mim_m3_1,
+# C = 2.0 fF/um2 * (w + 0.15)*(l + 0.15)); the estimate takes the typical value at every corner.
+MIM_FF_PER_UM2, MIM_DW_UM = 2.0, 0.15
+BOLTZMANN = 1.380649e-23
+
+
+def mim_ff(w, l):
+    return MIM_FF_PER_UM2 * (w + MIM_DW_UM) * (l + MIM_DW_UM)
+
+
+def cell_capacitors(cell, prefixes):
+    """Total typical capacitance (F) of the instances of cells/CELL.spice whose names start with
+    each prefix (one side), e.g. {"XCS1P": 5e-13}."""
+    totals = {prefix: 0.0 for prefix in prefixes}
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or words[3] != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        size = dict(re.findall(r"(\w+)=([0-9.]+)", line))
+        for prefix in prefixes:
+            if words[0].upper().startswith(prefix):
+                totals[prefix] += mim_ff(float(size["w"]), float(size["l"])) * 1e-15
+    if not all(totals.values()):
+        raise MeasurementError(f"cells/{cell}.spice: no capacitor found for {[p for p, c in totals.items() if not c]}")
+    return totals
+
+
+NOISE_DECK = """\
+* {title}: .noise of the integrator in its integrating phase (phi2), OTA noise alone
+.include "{header}"
+.include "{netlist}"
+* .noise breaks under KLU, which the configuration's options set through the header: this deck
+* takes the sparse solver back. Switches are 1 kohm resistors made noiseless (noisy=0): their
+* noise is in the kT/C terms that integrator_noise adds; here the OTA alone.
+.option sparse
+Vdd vdda 0 {{vdd}}
+Ib vdda ibias 10u
+Rib vdda ibias 10meg
+Xbias ibias vbn vbp vcasn vcasp vdda 0 bias
+Vcms vcm 0 0.8
+* The OTA in phi2 (its SC CMFB's phase pins as the ota loop benches set them for phi2)
+Xo vgp vgn outp outn vcm vbn vbp vcasn vcasp 0 vdda vdda 0 vdda 0 ota
+* R6 anchors: no DC path at the virtual grounds and the CMFB node; 1 GH to their DC values
+Lap outp vgn 1e9
+Lan outn vgp 1e9
+Bcm cmeq 0 V = 0.5*(v(outp)+v(outn)) - v(vcm) + v(vbn)
+Lcm xo.cmc cmeq 1e9
+{network}
+* The noise input: in series with the p side's sampling capacitors' bottom plates
+Vin bpin 0 dc 0 ac 1
+.control
+set num_threads=1
+noise v(tp, tn) Vin dec 20 1k 10g
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def _side(side, feedback, sampling, out, vg, top, bottom):
+    lines = [f"* side {side}: Cf from the virtual ground to the output; the sampling capacitors' top plate"
+             f" reaches the virtual ground through the phi2 switch, their bottom plates the DAC or vcm"]
+    lines += [f"XCF{side}{k} {vg} {out} sky130_fd_pr__cap_mim_m3_1 w={w} l={w}" for k, w in enumerate(feedback)]
+    lines += [f"Rt{side} {vg} {top} 1k noisy=0"]
+    for k, w in enumerate(sampling):
+        lines += [f"XCS{side}{k} {top} {bottom}{k} sky130_fd_pr__cap_mim_m3_1 w={w} l={w}",
+                  f"Rb{side}{k} {bottom}{k} {'bpin' if side == 'p' else '0'} 1k noisy=0"]
+    return lines
+
+
+def integrator_noise(env):
+    """Thermal noise a cycle at each integrator's output (volts rms, differential): an ESTIMATE.
+
+    Two parts, added in power:
+    - kT/C of both phases: in each phase each side's sampling capacitors (top-plate node C) leave
+      kT*C of charge variance that moves onto Cf: (2 sides x 2 phases) kT*C/Cf**2 at the output.
+      Stage one: C = Cs1; stage two: C = Cs2 + Cy2 + Cd2 (Cs2 at code 16). Typical capacitor
+      values from the cells' geometry (kit's typical MIM model), at the corner's temperature.
+    - the OTA in the integrating phase: .noise of the OTA loaded by its integrator (noiseless
+      switch resistors), at the sampling capacitors' top plates, integrated over 1 kHz-10 GHz;
+      the charge that this voltage leaves on the sampling capacitors when phi2 ends moves onto
+      Cf, so it reaches the output times C/Cf.
+    Returns {"n1_rms", "n2_rms", and the parts}. Two .noise runs of about 2 s each.
+    """
+    one = cell_capacitors("stage1", ["XCS1P", "XCF1P"])
+    two = cell_capacitors("stage2", ["XCY2P", "XCD2P", "XCF2P"])
+    cs1, cf1 = one["XCS1P"], one["XCF1P"]
+    cf2 = two["XCF2P"]
+    cs2 = 0.8 * cf2                  # alpha = 0.8 at code 16 (the array's extraction gives 529 fF)
+    c2 = cs2 + two["XCY2P"] + two["XCD2P"]
+    kt = BOLTZMANN * (float(env["temp"]) + 273.15)
+    result = {}
+    stages = {
+        "1": (cs1, cf1, [11.03] * 4, [11.03] * 2),
+        "2": (c2, cf2, [18.03], [7.58] * 4 + [1.05] * 16 + [11.35, 11.35]),
+    }
+    for stage, (c, cf, feedback, sampling) in stages.items():
+        network = _side("p", feedback, sampling, "outp", "vgn", "tp", "bsp") + _side("n", feedback, sampling, "outn", "vgp", "tn", "bsn")
+        deck_text = NOISE_DECK.format(title=f"stage {stage} integrator noise", header=env["header"],
+                                      netlist=env["netlist"], network="\n".join(network))
+        folder = Path(env["dir"]) / f"noise{stage}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck_text)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "run.log").write_text(done.stdout + done.stderr)
+        failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+        if done.returncode != 0 or failed:
+            raise MeasurementError(f"ngspice failed in {folder}: {failed[:1] or done.returncode}")
+        freq, density = stream.read_columns(folder / "noise.txt", 1)
+        density = density[:, 0]
+        if len(freq) < 20 or not (density > 0).all():
+            raise MeasurementError(f"{folder}: the noise spectrum is empty or not positive")
+        top_v2 = float(np.trapezoid(density**2, freq))
+        ota_v2 = (c / cf) ** 2 * top_v2
+        ktc_v2 = 4 * kt * c / cf**2
+        result[f"ota{stage}_uv"] = 1e6 * ota_v2**0.5
+        result[f"ktc{stage}_uv"] = 1e6 * ktc_v2**0.5
+        result[f"n{stage}_rms"] = (ota_v2 + ktc_v2) ** 0.5
+    return result
+
+
+def model_parameters(stage_one_fit, stage_two_fit, alpha, noise, delays, vref=VREF):
+    """The model's parameters (jormash_meas.model) from the block simulations of one corner and seed.
+
+    stage_one_fit: stage one's coefficients (a1u, a1y, eps1, off1), or (them, rms) as stage_record
+    returns; stage_two_fit: stage two's (beta, gamma, eps2, off2), or (them, rms); alpha: stage
+    two's alpha at the code run; noise: {"n1_rms", "n2_rms"} (volts a cycle) or None for none;
+    delays: {"t_cmp1_ns", "t_cmp2_ns", "t_budget_ns"}.
+    """
+    one = stage_one_fit[0] if isinstance(stage_one_fit, tuple) else stage_one_fit
+    two = stage_two_fit[0] if isinstance(stage_two_fit, tuple) else stage_two_fit
+    noise = noise or {"n1_rms": 0.0, "n2_rms": 0.0}
+    params = {"a1u": one["a1u"], "a1y": one["a1y"], "eps1": one["eps1"], "off1": one["off1"],
+              "alpha": float(alpha), "beta": two["beta"], "gamma": two["gamma"],
+              "eps2": two["eps2"], "off2": two["off2"], "vref": float(vref),
+              "n1_rms": noise["n1_rms"], "n2_rms": noise["n2_rms"],
+              "t_cmp1_ns": delays["t_cmp1_ns"], "t_cmp2_ns": delays["t_cmp2_ns"],
+              "t_budget_ns": delays["t_budget_ns"]}
+    from .model import check_params
+    check_params(params)
+    return params
