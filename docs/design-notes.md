@@ -191,3 +191,72 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   --corner ss_cold,ff_hot --samples 0`, 24 min) and the same to six digits with reltol 1e-4
   (the same deck with `.option reltol=1e-4`, 55 min); analog power 0.34306 / 0.34304 mW and
   0.46991 / 0.46980 mW. The decks keep their tolerances.
+
+## Issue 7: model, trim search, logic and flow
+
+### Logic and flow (part C)
+- **The stock flow stopped in CTS hold repair** with RSZ-0060 (maximum buffer count reached,
+  283 hold buffers inserted). Cause: the SDC's 0.5 ns clock uncertainty applied to hold checks
+  as well, and with HOLD_SLACK_MARGIN 0.2 every register-to-register path needed 0.7 ns of hold.
+  A run with margin 0.1 went through but read 0.084 ns of hold at the fast corner from the final
+  database with its extraction. Fix: hold uncertainty 0.1 ns (setup keeps 0.5 ns) and margin
+  0.2 ns; the flow then inserts 12 hold buffers and the fast corner's hold slack is 0.168 ns
+  (`signoff sim signoff/jormash.toml flow`, build/C/flow, routed layout with OpenRCX).
+- Left as they are, and said in the flow's files: the timing uses the flow's single typical-RC
+  extraction at both corners; the kit's slowest sky130_fd_sc_hd Liberty is 100 C at 1.60 V (no
+  125 C view); the reset test runs on the RTL, not on the gate-level netlist.
+
+### Trim search and its estimators (part B)
+- **A white input swamped the low band.** The search's input is 2e9 times above the
+  quantisation noise it looks for in 100 Hz-2 kHz; a time-domain fit of the input left its gain
+  wrong by about 1% and some 2e5 times the noise behind. Fix: a least-squares fit of the input
+  over the band's DFT bins of the windowed stream (jormash_meas.trimsearch); the periodic
+  four-term Blackman-Harris window mixes only bins k-3..k+3, so DC and the tone at bin 511 need
+  no fit.
+- **One 2^18 pair scatters.** On the ideal model over 24 seeds, one pair read -1.8 to +3.0 dB
+  at 0.3 LSB (standard deviation 0.8-1.2 dB) and +6.5 to +9.6 dB at +-1%; the reference's band
+  power alone scatters 17%. "Less than 1 dB at 0.3 LSB" holds for the mean, so the test pools
+  24 seeds' powers (+0.78 / +0.80 dB against 0.82 dB in theory); the +-1% test takes 4 seeds,
+  each above 6 dB (tests/test_trim_search.py).
+- **Under the tone at bin 511 the low band hardly sees delta** (R7): on the ideal model -9%
+  reads +1.27 dB and +9% -0.03 dB. The locked model_low_band_noise row can hardly fail from
+  delta; the white-stimulus pair (the project's row model_low_band_noise_white) and the
+  gain-error row are what test the pick. Codes 0 and 31 read 24-27 dB above the picked code
+  under the white stimulus (trim bench, tt, ss_cold, ff_hot).
+- **The second transistor run at the pick fitted alone could be singular** (one segment of ten
+  cycles, as in issue 6). It runs 20 measured cycles and is fitted jointly with the first run's
+  six segments, beta, gamma, eps2 and off2 shared. At tt, ss_cold and ff_hot it agrees with the
+  superposed delta within 0.008% (+0.0122 / -0.0180 / -0.2574 % against +0.0115 / -0.0259 /
+  -0.2581 %; trim bench, `signoff sim`, build/B, nominal).
+- **The comparator delay run failed under mismatch** (the first two make-trim samples): with
+  the sample's draw the comparator decided 1 mV inputs wrongly, and the bench stopped. The
+  model's delay now comes from the comparator block run with mismatch off (its delay, not its
+  offset, is what the model takes; stage one's offset comes from the stage record).
+
+### The model and its parameters (part A)
+- **The comparator delay run failed under mismatch.** At a mismatch sample the block deck's
+  +-1 mV decisions lie inside the comparator's own offset: at tt sample 1 it decided one input
+  wrongly (correct = 0) and read 1563 ns, and both samples of the first mismatch run failed.
+  Fix: jormash_meas.blocks.comparator_delay_ns runs the deck on a copy of the header with the
+  kit's mismatch off; the model takes the comparator's delay, not its offset (stage one's
+  offset comes from the stage record of the same sample).
+- **Verilator drew no noise.** With a package task that took the random state as an inout,
+  the Verilator build's noise stream never left its seed while Icarus's did. Fix: the random
+  helpers are plain functions of values (model/jormash_rng.sv); Icarus and Verilator now give
+  identical streams with noise on.
+- **The model was never reset.** A start value of 0 is no event, so the reset branch never ran
+  and the start states and the noise seed were not applied; the comparison with a transistor
+  record disagreed at cycle 0. Fix: the test bench drives reset low and back high. Run free from
+  the record's first state with that record's fitted parameters, the model now gives the same
+  y1 and y2 as the transistors in 41 of 41 cycles (tt, model/compare_record.py, build/A/compare).
+- **Icarus 13 limits met:** no unpacked array parameters; a case on a string floods the run with
+  errors at run time (the stimulus name is decoded to an enum once); no inout function ports.
+  Verilator reads a comment that begins with its own name as a pragma (BADVLTPRAGMA): reworded.
+- **Same mismatch draw in the stage run and the dc deck:** both include the same header (seed
+  and mismatch switch) and hold kit devices only in the one instance xdut of jormash_mod, with
+  nothing random drawn before it. Six drawn MIM capacitances (stage one, stage two, two array
+  units) read the same in both decks under the sample 1 and 2 headers, and differ from nominal
+  and from sample to sample (tt; a script in build/A, not committed).
+- The noise estimate uses the typical MIM capacitance at every corner for kT/C and integrates
+  the OTA's .noise from 1 kHz to 10 GHz; the comparator delay is one number (no input-dependent
+  metastability). Both are said where the figures are printed.
