@@ -37,7 +37,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, charge, dc_post, stream, window  # noqa: E402
-from jormash_meas.blocks import (RAMP_CYCLES, VREF, comparator_delay_ns, environment,  # noqa: E402
+from jormash_meas.blocks import (lower_priority, RAMP_CYCLES, VREF, comparator_delay_ns, environment,  # noqa: E402
                                  figures, model_parameters, stage_record)
 from jormash_meas.deckinfo import read_params  # noqa: E402
 from jormash_meas.model import Model, combine  # noqa: E402
@@ -100,6 +100,7 @@ def transistor_window(folder):
 
 def main():
     env = environment()
+    lower_priority()   # the tone bench keeps its cores (jormash_meas.blocks)
     started = time.monotonic()
     rng = np.random.default_rng(SEED_STIMULUS)
     one, two = stage_record(env, rng, [charge.MID_CODE], "stage_mid", segment_cycles=STAGE_CYCLES)

@@ -32,7 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, charge, trimsearch  # noqa: E402
-from jormash_meas.blocks import (comparator_delay_ns, environment, integrator_noise,  # noqa: E402
+from jormash_meas.blocks import (lower_priority, comparator_delay_ns, environment, integrator_noise,  # noqa: E402
                                  model_parameters, stage_record)
 from jormash_meas.model import Model  # noqa: E402
 
@@ -45,6 +45,7 @@ BUDGET_NS = 189.0        # phi1's rise to phi2's start, at least 185 + 4 ns (arc
 
 def main():
     env = environment()
+    lower_priority()   # the tone bench keeps its cores (jormash_meas.blocks)
     started = time.monotonic()
     code = charge.MID_CODE
     (one, rms1), (two, rms2) = stage_record(env, np.random.default_rng(SEED_STIMULUS), [code], "macro_mid",

@@ -50,7 +50,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, charge, trimsearch  # noqa: E402
-from jormash_meas.blocks import (SEGMENT_SETTLE, SEGMENT_CYCLES, VREF, comparator_delay_ns,  # noqa: E402
+from jormash_meas.blocks import (lower_priority, SEGMENT_SETTLE, SEGMENT_CYCLES, VREF, comparator_delay_ns,  # noqa: E402
                                  environment, integrator_noise, model_parameters, stage_record)
 from jormash_meas.model import Model  # noqa: E402
 
@@ -87,6 +87,7 @@ def segments_of(samples, codes, segment_cycles):
 
 def main():
     env = environment()
+    lower_priority()   # the tone bench keeps its cores (jormash_meas.blocks)
     started = time.monotonic()
 
     # 1. Block simulations: delta(code) for all 32 codes, the comparator's delay, the noise estimate.

@@ -31,6 +31,18 @@ STATE_AT, DAC_AT = 24, 30
 INPUT_RANGE = 0.6        # FS: |v1| <= a1*(1 + 0.6)*Vref = 0.64 V, inside the OTA's swing
 
 
+# The tone bench (four one-thread records side by side, about an hour and a half in CI) is the
+# longest run of the sign-off and starts after the trim runs. The other command benches that run
+# beside it (trim, dc, model) lower their own scheduling priority, which their ngspice and model
+# runs inherit, so that on a full machine the tone's records keep their cores. It changes no
+# figure: each run is one thread with its own folder and fixed seeds.
+NICENESS = 5
+
+
+def lower_priority():
+    os.nice(NICENESS)
+
+
 def environment():
     try:
         return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp")}
