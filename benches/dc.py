@@ -26,7 +26,6 @@ deck's and the stage run's; model_mean_fs and model_diff_fs from the model with 
 """
 
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -37,7 +36,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, charge, dc_post, stream, window  # noqa: E402
-from jormash_meas.blocks import (lower_priority, RAMP_CYCLES, VREF, comparator_delay_ns, environment,  # noqa: E402
+from jormash_meas.blocks import (lower_priority, ngspice, RAMP_CYCLES, VREF, comparator_delay_ns, environment,  # noqa: E402
                                  figures, model_parameters, stage_record)
 from jormash_meas.deckinfo import read_params  # noqa: E402
 from jormash_meas.model import Model, combine  # noqa: E402
@@ -80,14 +79,7 @@ def run_deck(env):
     lines = resolved(DECK).splitlines()
     text = "\n".join([lines[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', *lines[1:]]) + "\n"
     folder = Path(env["dir"]) / "dc"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode != 0 or failed:
-        raise MeasurementError(f"ngspice failed in {folder}: {failed[:1] or done.returncode}")
-    return figures(done.stdout), folder
+    return figures(ngspice(folder, text)), folder
 
 
 def transistor_window(folder):

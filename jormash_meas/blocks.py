@@ -108,8 +108,12 @@ def deck(title, body, saves, stop, env):
     ]) + "\n"
 
 
-def run(name, text, env):
-    folder = Path(env["dir"]) / name
+def ngspice(folder, text):
+    """One ngspice run of the deck text in its own folder (deck.sp, run.log); returns its output.
+
+    A non-zero exit, or an error, fatal or aborted line, raises MeasurementError.
+    """
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -117,6 +121,12 @@ def run(name, text, env):
     failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
     if done.returncode != 0 or failed:
         raise MeasurementError(f"ngspice failed in {folder}: {failed[:1] or done.returncode}")
+    return done.stdout
+
+
+def run(name, text, env):
+    folder = Path(env["dir"]) / name
+    ngspice(folder, text)
     return folder / "record.txt"
 
 
@@ -224,13 +234,7 @@ def block_deck(env, path, name, mismatch=True):
         header.write_text(text)
     lines = Path(path).read_text().splitlines()
     text = "\n".join([lines[0], f'.include "{header}"', f'.include "{env["netlist"]}"', *lines[1:]]) + "\n"
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode != 0 or failed:
-        raise MeasurementError(f"ngspice failed in {folder}: {failed[:1] or done.returncode}")
-    return figures(done.stdout)
+    return figures(ngspice(folder, text))
 
 
 def comparator_delay_ns(env):
@@ -370,13 +374,7 @@ def integrator_noise(env):
         deck_text = NOISE_DECK.format(title=f"stage {stage} integrator noise", header=env["header"],
                                       netlist=env["netlist"], network="\n".join(network))
         folder = Path(env["dir"]) / f"noise{stage}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck_text)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "run.log").write_text(done.stdout + done.stderr)
-        failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-        if done.returncode != 0 or failed:
-            raise MeasurementError(f"ngspice failed in {folder}: {failed[:1] or done.returncode}")
+        ngspice(folder, deck_text)
         freq, density = stream.read_columns(folder / "noise.txt", 1)
         density = density[:, 0]
         if len(freq) < 20 or not (density > 0).all():

@@ -12,8 +12,13 @@ the whole-circuit decks through ngspice's d_cosim with Icarus, clocked from the 
 The whole circuit converts on transistors at every corner; its OTAs hold their gain over the
 integrators' swing at the corners and at the crossings; the trim array and its switches are drawn
 common-centroid with dummies (`layout/trim_array.py`), clean in Magic and KLayout DRC and netgen
-LVS, and every macro bench that holds stage two simulates its extraction. The model, the
-decimator and the logic's flow come next (see "Open items").
+LVS, and every macro bench that holds stage two simulates its extraction. A real-number
+SystemVerilog model (`model/`) takes its parameters from block simulations of the macro's
+transistors at the same corner and mismatch sample; on it the trim bench picks the code of least
+low-band noise, and the transistors run again at the picked code. The logic (`rtl/jormash_dig.sv`:
+combiner, sinc3 decimator by 64, trim code as static pins) has a self-checking bench against the
+model and a reset test in Icarus, and goes through the kit's stock OpenROAD flow
+(`flow/run.sh`). The datasheet is `docs/datasheet.md`.
 
 ![The drawn trim array](docs/img/trim_array.png)
 
@@ -44,7 +49,7 @@ hold the integrator capacitors, the switches and the estimated wire loads.
 
 ## Results
 
-`ci` is `.ci/run` on a clean clone of commit f364811 in this session (with an empty HOME):
+`ci` is `.ci/run` on a clean clone of commit f364811 in the session of issue 6 (with an empty HOME):
 `signoff run signoff/trim_array.toml`, then `signoff run signoff/jormash.toml`. Every macro figure
 is from ngspice on the schematic netlists of the blocks (transistors, junction areas, estimated
 wire loads) with the trim array's extraction (`layout`) wherever stage two is in the bench; the
@@ -73,10 +78,17 @@ does not judge. Limits are the locked specification's or, where marked, the proj
 | ota1/2_pm_phi1 (own) | phi1 margins | 79.5 / 72.0 deg | 80.4 / 67.5 deg | 77.5 / 70.2 deg | >= 60 deg | schematic, ci |
 | clkgen_gap_after_delay (own) | delayed phase falls before the other rises, at -40 and 125 C | 3.47 ns | 4.60 ns | 2.81 ns (-40 C) | >= 1 ns | schematic, ci |
 | gain_error_untrimmed (stretch) | delta at mid code 16, 5 mismatch samples | -0.07 to +0.07 % | (+1.83 to +1.97 %) | (-1.86 to -1.72 %) | within +-2 % at tt | schematic + layout, ci |
-| gain_error_trimmed | delta at the stand-in pick (least \|delta\|), 5 samples | -0.07 to +0.07 % (code 16) | -0.11 to +0.03 % (code 13) | -0.19 to +0.26 % (codes 19, 20) | within +-1 %; open: the model's pick | schematic + layout, ci |
+| gain_error_trimmed (issue 6) | delta at the stand-in pick (least \|delta\|, superposed), 5 samples | -0.07 to +0.07 % (code 16) | -0.11 to +0.03 % (code 13) | -0.19 to +0.26 % (codes 19, 20) | within +-1 % | schematic + layout, ci; the model's pick: below |
 | (trim bench, beside it) | delta at codes 0 / 31; stage one's input-referred offset | -9.3 / +8.6 %; -1.40 to +0.69 mV | -8.6 / +11.7 %; -1.17 to +0.95 mV | -10.0 / +5.8 %; -1.54 to +0.76 mV | - | schematic + layout, ci |
 | array_range (trim_array) | the array alone: smaller of its two ranges from mid code | 8.69 % | 9.64 % | 7.79 % | >= 6 % | layout (extracted), ci |
-| model rows | model_sndr, model_low_band_noise, model_agreement | - | - | - | model not built | - |
+| model_sndr | model after trim, -6 dBFS at bin 127 of 2^16 (noise: .noise estimate), nominal | 71.86 dB | 71.94 dB | 71.86 dB | >= 62 dB | model, `signoff sim` (datasheet T1-T3) |
+| model_low_band_noise | leak-free pair under the tone at bin 511 of 2^18, nominal | +1.34 dB | -1.76 dB | -0.59 dB | within +-6 dB | model, datasheet T1-T3 |
+| model_low_band_noise_white (own) | the same pair under the search's white stimulus | +0.03 dB | +1.07 dB | +0.18 dB | within +-6 dB | model, datasheet T1-T3 |
+| gain_error_trimmed, at the model's pick | transistors run again at the picked code, nominal | +0.0122 % (16) | -0.0180 % (13) | -0.2574 % (19) | within +-1 % | schematic + layout, datasheet T1-T3; 20 samples a corner: runs/trim.md |
+| model_agreement | model minus transistors on the dc row's windowed mean | +0.000122 FS; samples 1, 2: +0.000122, -0.000122 | (MDSS, nominal) | (MDFF, nominal) | within +-0.005 FS | model and schematic + layout, datasheet A1, A2, D1 |
+| model_sndr_mid (own) | model at mid code, bin 31 of 2^14 | 72.04 dB | - | - | >= 62 dB | model, datasheet M1 |
+| logic_bench, logic_reset | jormash_dig against a reference sinc3 of the model's stream (384 words); unknown outputs after reset | 0 failures; 0 | - | - | 0; 0 | RTL in Icarus, datasheet L1 |
+| flow_* | stock ORFS flow, sky130hd: route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5% derate | 0; +19.92 / +0.543 ns; +19.97 / +0.168 ns | - | - | 0; >= 0 | routed, datasheet F1 |
 
 Note 1: the locked dc row asks for 5 mismatch samples at every corner; `signoff run` ran the
 row's samples and its nominal run at tt only, and no dc run at ss_cold or ff_hot (ci). What stands
@@ -109,16 +121,25 @@ design notes); bias 49-52 uA with ibias and each OTA 78-82 uA (new circuit). Cro
   extracted array in every bench that holds stage two), then the open items.
 - Also: `make layout` (build/gds/trim_array.gds, never committed, and docs/img/trim_array.png),
   `make blocks` (each block's own bench at `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim` (the
-  inter-stage gain from the macro's transistors at one corner), `make crossings` (each block's
-  shortest bench at the crossing corners of `crossings/crossings.toml`; figures in
-  `crossings/README.md`).
+  trim bench at tt, ss_cold and ff_hot under 20 mismatch samples each, outside CI, about 70
+  minutes on 6 cores; it writes the committed table `runs/trim.md`), `make logic` (the logic
+  bench and the reset test), `make flow` (the stock OpenROAD flow on the logic, about 2.5
+  minutes), `make crossings` (each block's shortest bench at the crossing corners of
+  `crossings/crossings.toml`; figures in `crossings/README.md`).
+- The model alone: `python3 -m jormash_meas.model build/model_speed` compiles it (Verilator) and
+  times 2^18 cycles. The datasheet's plots: `python3 tools/plot_datasheet.py --trim RUN --settle
+  RUN` from a trim run at tt and a settle run at ss_cold (its first lines say how).
 
 ## Tools it needs
 
-- ngspice 45 with XSPICE and the Icarus bridge (`d_cosim`, `ivlng.so`); Icarus Verilog 13.
+- ngspice 45 with XSPICE and the Icarus bridge (`d_cosim`, `ivlng.so`); Icarus Verilog 13;
+  Verilator 5 (the model; Icarus runs it too, slower).
 - Magic, Netgen, KLayout and a Python with the klayout module (`$PYTHON_EXE`), for the drawn array.
-- The SKY130 kit (`$PDK_ROOT/sky130A`, its combined ngspice models).
-- Python 3 with numpy and pytest (`.ci/run` installs them).
+- Yosys (read_slang built in), OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME` (sky130hd),
+  for the logic's flow.
+- The SKY130 kit (`$PDK_ROOT/sky130A`: its combined ngspice models, sky130_fd_sc_hd).
+- Python 3 with numpy and pytest (`.ci/run` installs them); matplotlib only for the datasheet's
+  plots (not in CI).
 - `signoff`, the project's sign-off tool, which judges the benches' figures against the locked
   specification (`signoff/jormash.limits.toml` and `signoff/trim_array.limits.toml`, unchanged
   copies of the lock). Its last line
@@ -127,26 +148,32 @@ design notes); bias 49-52 uA with ibias and each OTA 78-82 uA (new circuit). Cro
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part of the specification not built yet
-(the model and its trim search, the decimator and the logic's flow, the datasheet, two of the
-four planted faults) and the project's own open items (crossings not all run again on the new
-circuit, R12's convergence pairs, the tone estimator's scatter against the architecture's
-+-2 dB); CI prints it at the end of `make test`.
+`signoff/pending` lists every row not met and every part of the specification not built yet,
+and the project's own open items (crossings not all run again on the new circuit, R12's
+convergence pairs for the stage bench, the tone estimator's scatter against the architecture's
++-2 dB, the dc and model-agreement rows that the sign-off runs at tt alone); CI prints it at
+the end of `make test`.
 
 ## Runs
 
 | run | what | time |
 |---|---|---|
-| CI (`.ci/run`, 8 cores), commit f364811, in this session | pytest, `make layout`, `signoff run` of both configurations (the macro's with `-j 8`) | 109 min (make test 6512 s; SIGNOFF PASS trim_array, SIGNOFF OPEN jormash); four runs of the lead's beside it for its last hour; near the 120-minute limit |
+| CI (`.ci/run`, 8 cores), commit f364811, session of issue 6 | pytest, `make layout`, `signoff run` of both configurations (the macro's with `-j 8`) | 109 min (make test 6512 s; SIGNOFF PASS trim_array, SIGNOFF OPEN jormash); four runs of the lead's beside it for its last hour; near the 120-minute limit |
 | trim_array configuration | DRC (Magic, KLayout), LVS, extraction, the array bench at three corners, the layout fault | about 30 s |
-| trim bench (15 runs: 3 corners x 5 samples) | the macro, 6 ramp + 6 settling + 6 codes x 11 cycles + 1, reltol 1e-4 | 7 min each, the first 14 minutes of the run, 8 at once |
+| trim bench (15 runs: 3 corners x 5 samples) | the macro, 6 ramp + 6 settling + 6 codes x 11 cycles + 1, reltol 1e-4 | 7 min each, the first 14 minutes of the run, 8 at once (issue 6) |
+| trim bench, issue 7 (alone, tt, `signoff sim`) | the same record (230 s), comparator and .noise runs (15 s), the model (compile 6 s, 32-code search 15 s, pairs and SNDR 2 s), the transistors again at the pick (6 + 6 + 21 cycles, 74 s) | 338 s (tt), 319 s (ss_cold), 304 s (ff_hot) |
+| dc bench, issue 7 (alone, tt) | the dc deck (616-704 s) and a stage run at mid code (130-190 s with the comparator run), the model | about 15 min |
+| model bench (alone, tt) | a stage run at mid code (20 cycles) and 2^15 model cycles | 101 s |
+| logic, reset, flow (alone) | Icarus, 2^14 + 2 x 2^12 cycles; Icarus reset; ORFS sky130hd with 2 threads | 9 s, 1 s, 145 s |
 | dc bench (6 runs at tt: nominal and 5 samples) | 295 cycles (6 ramp + 32 settling + 256 + 1) | 29-33 min each, 11 processes on 8 cores |
 | tone bench (one run of four records side by side) | 4 x (6 + 64 + 1024 + 1) cycles | about 97 min (14 to 109 min into the run), from 14 minutes into the run |
-| whole-circuit rate | the dc deck, 41 cycles with its ramp, tt, alone on the machine (`signoff sim`, this session) | 3.2 s a cycle (the first circuit: 3.1 s, run beside four others); the first CI's 1.7 s a cycle was not reproduced here |
+| whole-circuit rate | the dc deck, 41 cycles with its ramp, tt, alone on the machine (`signoff sim`, session of issue 6) | 3.2 s a cycle (the first circuit: 3.1 s, run beside four others); the first CI's 1.7 s a cycle was not reproduced here |
 
 What sets CI's time: the whole-circuit decks (dc and tone) at about 3 s a cycle on one thread,
 which XSPICE's trtol of 1 sets (the combiner runs as logic in the decks; design notes), and the
 order in which the sign-off starts runs (that of the locked rows, the trim runs first). In the
 run above, the macro's run started its runs 8 at once, the tone bench's four records counting as
-one, so that up to 11 processes shared the 8 cores. `.option bypass=1` would take 0.75 times as long, but moved the windowed
+one, so that up to 11 processes shared the 8 cores. Since issue 7 the trim, dc and model
+benches lower their own scheduling priority (jormash_meas.blocks.lower_priority), so that the
+tone's four records keep their cores while the others share what is left. `.option bypass=1` would take 0.75 times as long, but moved the windowed
 mean by 3.7e-4 FS at tt and was not compared at ss_cold and ff_hot (design notes), so it is not used.
