@@ -64,6 +64,13 @@ def runs_of(folder):
     return found
 
 
+def how(status):
+    """How a corner's runs were made: this command's signoff sim and its exit, or collected."""
+    if status == "not run":
+        return "collected by --collect-only from runs made earlier by this command"
+    return f"signoff sim exit {status}"
+
+
 def cell(values, key, form):
     return form.format(values[key]) if key in values else "-"
 
@@ -100,7 +107,7 @@ def table(corners, results, samples, statuses):
     for corner in corners:
         good = [values for _, values in results[corner] if values is not None]
         if not good:
-            lines.append(f"- {corner}: no run printed its figures (signoff sim exit {statuses[corner]})")
+            lines.append(f"- {corner}: no run printed its figures ({how(statuses[corner])})")
             continue
         after = [v["gain_error_after_pct"] for v in good]
         diffs = [int(v["pick_code"] - v["least_delta_code"]) for v in good]
@@ -112,7 +119,7 @@ def table(corners, results, samples, statuses):
             have = [v[key] for v in good if key in v]
             if have:
                 text += f"; {label} {min(have):.2f} to {max(have):.2f} dB"
-        lines.append(text + f" (signoff sim exit {statuses[corner]})")
+        lines.append(text + f" ({how(statuses[corner])})")
     lines += ["", "## Misses (review R3)", ""]
     if misses:
         for corner, name, values in misses:

@@ -84,8 +84,8 @@ does not judge. Limits are the locked specification's or, where marked, the proj
 | model_sndr | model after trim, -6 dBFS at bin 127 of 2^16 (noise: .noise estimate), nominal | 71.86 dB | 71.94 dB | 71.86 dB | >= 62 dB | model, `signoff sim` (datasheet T1-T3) |
 | model_low_band_noise | leak-free pair under the tone at bin 511 of 2^18, nominal | +1.34 dB | -1.76 dB | -0.59 dB | within +-6 dB | model, datasheet T1-T3 |
 | model_low_band_noise_white (own) | the same pair under the search's white stimulus | +0.03 dB | +1.07 dB | +0.18 dB | within +-6 dB | model, datasheet T1-T3 |
-| gain_error_trimmed, at the model's pick | transistors run again at the picked code, nominal | +0.0122 % (16) | -0.0180 % (13) | -0.2574 % (19) | within +-1 % | schematic + layout, datasheet T1-T3; 20 samples a corner: runs/trim.md |
-| model_agreement | model minus transistors on the dc row's windowed mean | +0.000122 FS; samples 1, 2: +0.000122, -0.000122 | (MDSS, nominal) | (MDFF, nominal) | within +-0.005 FS | model and schematic + layout, datasheet A1, A2, D1 |
+| gain_error_trimmed, at the model's pick | transistors run again at the picked code: nominal; 20 samples (make trim, runs/trim.md) | +0.0122 % (16); -0.071 to +0.073 % | -0.0180 % (13); -0.101 to +0.034 % | -0.2574 % (19); -0.290 to +0.282 % | within +-1 % | schematic + layout, datasheet T1-T3, TR |
+| model_agreement | model minus transistors on the dc row's windowed mean | +0.000122 FS; samples 1, 2: +0.000122, -0.000122 | (0.000000, nominal) | (0.000000, nominal) | within +-0.005 FS | model and schematic + layout, datasheet A1, A2, D1 |
 | model_sndr_mid (own) | model at mid code, bin 31 of 2^14 | 72.04 dB | - | - | >= 62 dB | model, datasheet M1 |
 | logic_bench, logic_reset | jormash_dig against a reference sinc3 of the model's stream (384 words); unknown outputs after reset | 0 failures; 0 | - | - | 0; 0 | RTL in Icarus, datasheet L1 |
 | flow_* | stock ORFS flow, sky130hd: route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5% derate | 0; +19.92 / +0.543 ns; +19.97 / +0.168 ns | - | - | 0; >= 0 | routed, datasheet F1 |
@@ -97,6 +97,9 @@ in (signoff/pending, dc_accuracy_corners): the dc bench at ss_cold and ff_hot wi
 0.89 mV over 30 draws, ota1 bench, `signoff sim ... --corner ff_hot,ss_cold`), and stage one's
 input-referred offset that the trim bench reads under 5 samples at each corner (ci, above):
 at most 1.54 mV, 0.0019 FS.
+The dc bench with the model beside it (issue 7), `signoff sim signoff/jormash.toml dc --corner
+ss_cold,ff_hot --samples 0` (datasheet run D1): mean_error_fs -0.000195 / -0.000073 FS and
+model_diff_fs 0 / 0 FS at ss_cold / ff_hot (the window's step is 1/16384 = 6.1e-5 FS).
 
 The drawn array (`signoff run signoff/trim_array.toml`, ci): Magic and KLayout DRC clean, LVS
 match, 6401 um2; the planted layout fault (one unit moved to the neighbouring bit) is caught by
@@ -164,6 +167,7 @@ the end of `make test`.
 | trim bench, issue 7 (alone, tt, `signoff sim`) | the same record (230 s), comparator and .noise runs (15 s), the model (compile 6 s, 32-code search 15 s, pairs and SNDR 2 s), the transistors again at the pick (6 + 6 + 21 cycles, 74 s) | 338 s (tt), 319 s (ss_cold), 304 s (ff_hot) |
 | dc bench, issue 7 (alone, tt) | the dc deck (616-704 s) and a stage run at mid code (130-190 s with the comparator run), the model | about 15 min |
 | model bench (alone, tt) | a stage run at mid code (20 cycles) and 2^15 model cycles | 101 s |
+| make trim (this session, outside CI) | the trim bench at tt, ss_cold, ff_hot, 20 samples each: tt with 6 jobs, ss_cold and ff_hot each with 7, then `tools/make_trim.py --collect-only` for the table | about 22, 17 and 17 min; no miss in 60 runs (runs/trim.md) |
 | logic, reset, flow (alone) | Icarus, 2^14 + 2 x 2^12 cycles; Icarus reset; ORFS sky130hd with 2 threads | 9 s, 1 s, 145 s |
 | dc bench (6 runs at tt: nominal and 5 samples) | 295 cycles (6 ramp + 32 settling + 256 + 1) | 29-33 min each, 11 processes on 8 cores |
 | tone bench (one run of four records side by side) | 4 x (6 + 64 + 1024 + 1) cycles | about 97 min (14 to 109 min into the run), from 14 minutes into the run |

@@ -88,7 +88,19 @@ array), -9.24% at code 0 to +8.72% at code 31, 0.579% a code; below it the model
 low-band noise under the white stimulus over the codes, relative to the picked code 16 (delta
 +0.0115%): codes 15 and 17 read +5.3 and +4.7 dB, codes 0 and 31 +27.5 and +27.1 dB.
 
-MAKE_TRIM_SUMMARY
+Over 20 mismatch samples at each corner (`make trim`, run TR, table `runs/trim.md`; gain
+errors from the transistors with the extracted array, the rest from the model; noise in SNDR:
+.noise estimate):
+
+| corner | gain error after trim (transistors at the pick) | pick minus least-\|delta\| code | SNDR after trim | low band, tone pair | low band, white pair |
+|---|---|---|---|---|---|
+| tt | -0.071 to +0.073 % | 0 in 20 runs | 71.63 to 73.10 dB | -0.94 to +0.81 dB | -0.79 to +0.89 dB |
+| ss_cold | -0.101 to +0.034 % | 0 in 20 runs | 71.93 to 73.07 dB | -1.16 to +1.99 dB | -1.05 to +2.50 dB |
+| ff_hot | -0.290 to +0.282 % | 0 in 14, +1 in 4, -1 in 2 runs | 71.36 to 72.32 dB | -2.17 to +3.08 dB | -0.87 to +3.11 dB |
+
+No run picked more than one code from the code of least |delta| (review R3's miss); at ff_hot,
+where the LSB is smallest (about 0.52 %), six runs picked a neighbour of it, and the gain error
+after trim stayed within +-0.29 %.
 
 ## Performance
 
@@ -107,8 +119,8 @@ figure in parentheses is at a corner that its row does not judge.
 | (beside it) | the literal pair with leakage on, tone / white (blind to delta, review R2) | +0.06 / +0.02 dB | -0.17 / -0.04 dB | -0.65 / +0.08 dB | - | model, T1-T3 |
 | model_sndr_mid (own) | model at mid code, -6 dBFS at bin 31 of 2^14 (noise: .noise estimate) | 72.04 dB | - | - | >= 62 dB | model, M1 |
 | transistor_sndr | whole circuit, -6 dBFS at 2.5 kHz, 4 x 1024 cycles pooled, mid code, noiseless transient | 74.17 dB | - | - | >= 62 dB | extracted, C6 |
-| dc_accuracy | u = 0.3, 256 cycles, 128x128 triangular window, minus u | -0.000195 FS; samples -0.00203 to +0.00054 FS | DCSS | DCFF | within +-0.005 FS | extracted, C6 (tt); D1 (ss_cold, ff_hot, nominal) |
-| model_agreement | model minus transistors on that windowed mean (model noise off: the transistor run is noiseless) | +0.000122 FS; samples 1, 2: +0.000122, -0.000122 FS | MDSS | MDFF | within +-0.005 FS | model and extracted, A1, A2; D1 |
+| dc_accuracy | u = 0.3, 256 cycles, 128x128 triangular window, minus u | -0.000195 FS; samples -0.00203 to +0.00054 FS | -0.000195 FS (nominal) | -0.000073 FS (nominal) | within +-0.005 FS | extracted, C6 (tt); D1 (ss_cold, ff_hot, nominal) |
+| model_agreement | model minus transistors on that windowed mean (model noise off: the transistor run is noiseless) | +0.000122 FS; samples 1, 2: +0.000122, -0.000122 FS | 0.000000 FS (nominal) | 0.000000 FS (nominal) | within +-0.005 FS | model and extracted, A1, A2; D1 |
 | analog_power | mean supply power while converting | 0.397 mW | - | - | <= 1.2 mW | extracted, C6 |
 | startup | output common mode from vcm 25 cycles after a 10 us supply ramp | 1.43 mV | 0.87 mV | 2.34 mV | <= 50 mV | extracted, C6 |
 | stage2_settling | stage two's largest step to 0.1% | - | 67.7 ns | - | <= 150 ns | extracted, C6; plot: S1 |
@@ -182,7 +194,7 @@ inverters; Magic and KLayout DRC clean, netgen LVS match (C6).
 |---|---|---|
 | C6 | `.ci/run` on a clean clone of commit f364811 (issue 6): both sign-off configurations | previous session; the cells and benches behind these figures are unchanged since, except the trim, dc and model benches |
 | T1, T2, T3 | `signoff sim signoff/jormash.toml trim --corner tt / ss_cold / ff_hot --samples 0` | this session (issue 7), build/B/trim_tt, trim_ss_cold, trim_ff_hot; the plots' T1 rerun in build/D/trim_tt gave the same figures |
-| TR | `make trim` (tools/make_trim.py): the trim bench at three corners, 20 mismatch samples each | this session, build/trim; table `runs/trim.md` |
+| TR | `make trim` (tools/make_trim.py): the trim bench at three corners, 20 mismatch samples each (the sign-off tool's fixed seeds, samples 1-20) | this session, build/trim: tt by `tools/make_trim.py -j 6`, ss_cold and ff_hot each by `tools/make_trim.py --corners C -j 7`, then the table by `--collect-only` over all 60 runs |
 | M1 | `signoff sim signoff/jormash.toml model --corner tt --samples 0` | this session, build/B/model_tt |
 | A1, A2 | the dc bench (benches/dc.py) at tt: nominal; samples 1 and 2 | this session, build/A/dc_tt, build/A/dc_tt_mc |
 | A3 | model/compare_record.py on the dc bench's tt stage record | this session, build/A/compare |
