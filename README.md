@@ -53,7 +53,12 @@ hold the integrator capacitors, the switches and the estimated wire loads.
 `signoff run signoff/trim_array.toml`, then `signoff run signoff/jormash.toml`. Every macro figure
 is from ngspice on the schematic netlists of the blocks (transistors, junction areas, estimated
 wire loads) with the trim array's extraction (`layout`) wherever stage two is in the bench; the
-array's own figures are from its extraction alone. Each figure is the worst, or the range, over
+array's own figures are from its extraction alone. The clean-clone CI of commit 1c0a045 (issue 7, this session) ran every row again: SIGNOFF
+PASS for both configurations (37 of 37 items of the macro's, faults 3 of 3); the rows in this
+table that it judges read the same figures to the digits printed here, and its trim runs (5
+samples a corner, the model's pick) read a gain error after trim of -0.195 to +0.259 %, model
+SNDR 71.61 to 72.71 dB, low-band excess -0.94 to +3.09 dB (tone pair) and -0.57 to +3.11 dB
+(white pair), model_diff_fs -0.000122 to +0.000122 FS, model_sndr_mid 72.04 dB. Each figure is the worst, or the range, over
 the corners and samples that its row names; figures in parentheses are at corners that the row
 does not judge. Limits are the locked specification's or, where marked, the project's own.
 
@@ -161,6 +166,7 @@ the end of `make test`.
 
 | run | what | time |
 |---|---|---|
+| CI (`.ci/run`, 8 cores), commit 1c0a045, this session (issue 7) | pytest (82 tests, 61 s), `make layout`, `signoff run` of both configurations | about 56 min (make test 3317 s): SIGNOFF PASS trim_array; SIGNOFF PASS jormash, 37 of 37 items, faults 3 of 3 (OTA, stage-two wiring, logic); the 18 trim runs done 10.5 min into the macro's run, the tone bench from then to 52 min (41.4 min, 2.3 s a cycle with the others below its priority), the 6 dc runs 24-25 min each, the flow 4.5 min |
 | CI (`.ci/run`, 8 cores), commit f364811, session of issue 6 | pytest, `make layout`, `signoff run` of both configurations (the macro's with `-j 8`) | 109 min (make test 6512 s; SIGNOFF PASS trim_array, SIGNOFF OPEN jormash); four runs of the lead's beside it for its last hour; near the 120-minute limit |
 | trim_array configuration | DRC (Magic, KLayout), LVS, extraction, the array bench at three corners, the layout fault | about 30 s |
 | trim bench (15 runs: 3 corners x 5 samples) | the macro, 6 ramp + 6 settling + 6 codes x 11 cycles + 1, reltol 1e-4 | 7 min each, the first 14 minutes of the run, 8 at once (issue 6) |

@@ -192,7 +192,7 @@ inverters; Magic and KLayout DRC clean, netgen LVS match (C6).
 
 | run | what | when, where |
 |---|---|---|
-| C6 | `.ci/run` on a clean clone of commit f364811 (issue 6): both sign-off configurations | previous session; the cells and benches behind these figures are unchanged since, except the trim, dc and model benches |
+| C6 | `.ci/run` on a clean clone of commit f364811 (issue 6): both sign-off configurations | previous session; the clean-clone CI of commit 1c0a045 (issue 7) read the same figures for every row quoted from C6 here, SIGNOFF PASS |
 | T1, T2, T3 | `signoff sim signoff/jormash.toml trim --corner tt / ss_cold / ff_hot --samples 0` | this session (issue 7), build/B/trim_tt, trim_ss_cold, trim_ff_hot; the plots' T1 rerun in build/D/trim_tt gave the same figures |
 | TR | `make trim` (tools/make_trim.py): the trim bench at three corners, 20 mismatch samples each (the sign-off tool's fixed seeds, samples 1-20) | this session, build/trim: tt by `tools/make_trim.py -j 6`, ss_cold and ff_hot each by `tools/make_trim.py --corners C -j 7`, then the table by `--collect-only` over all 60 runs |
 | M1 | `signoff sim signoff/jormash.toml model --corner tt --samples 0` | this session, build/B/model_tt |
