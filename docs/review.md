@@ -22,4 +22,4 @@ made them and whether they come from the model, the schematic or the extracted l
 | R12 | convergence of the whole-circuit runs was shown only at tt | the dc bench at ss_cold and ff_hot on the final cells with the decks' tolerances and with reltol 1e-4: the same windowed mean to six digits (design notes, README) | held for the dc bench; the stage bench's pairs ran on different cell states (signoff/pending: convergence) |
 | R13 | the trim bench drove stage two from an ideal source | benches/trim.py simulates the macro's analog top (stage one's transistors drive stage two, with clkgen and bias) and fits both stages' charge steps from that run | held |
 | R14 | the drawn array could not be common-centroid with one Cfix plate a side | Cfix in four 7.58 um plates a side and a 1.05 um unit; delta at codes 0, 16, 31 simulated at both cap corners before drawing (design notes); layout/trim_array.py draws it common-centroid with dummies; `signoff run signoff/trim_array.toml`: DRC clean (Magic, KLayout), LVS match, array_range on the extraction; the planted layout fault is caught by LVS | held: README |
-| R15 | CI time grows past its aim | the dc bench's model takes mid code's parameters from one short stage run; the model runs 2^18 cycles in under a second (Verilator); the model fault aims at the tt row model_sndr_mid; the tone's records run side by side; CI's time on 8 cores recorded in the README with what sets it | see the README's run table: CI stays near 100 minutes against the 30-minute aim (limit 120) |
+| R15 | CI time grows past its aim | the dc bench's model takes mid code's parameters from one short stage run; the model runs 2^18 cycles in under a second (Verilator); the model fault aims at the tt row model_sndr_mid; the tone's records run side by side; CI's time on 8 cores recorded in the README with what sets it | CI of commit 1c0a045: about 56 minutes (make test 3317 s) against the 30-minute aim (limit 120); the tone bench sets it (README, "Runs") |
