@@ -35,22 +35,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jormash_meas import MeasurementError, charge, dc_post, stream, window  # noqa: E402
-from jormash_meas.blocks import (lower_priority, ngspice, RAMP_CYCLES, VREF, comparator_delay_ns, environment,  # noqa: E402
-                                 figures, model_parameters, stage_record)
-from jormash_meas.deckinfo import read_params  # noqa: E402
+from jormash_meas import MeasurementError, charge, dc_post, window  # noqa: E402
+from jormash_meas.blocks import (RAMP_CYCLES, VREF, environment, figures, lower_priority,  # noqa: E402
+                                 model_blocks, model_parameters, ngspice, stage_record)
 from jormash_meas.model import Model, combine  # noqa: E402
 
 DECK = ROOT / "benches" / "dc.sp"
 SEED_STIMULUS = 1729     # the stage run's input pattern (the trim bench's); mismatch comes from the tool's seed
 STAGE_CYCLES = 40        # measured cycles of the stage run at mid code
 NSETTLE = 32             # the deck's settling cycles before the window (dc.sp: nsettle)
-# The comparators' budget, phi1's rise to phi2's start: phi1's width plus the gap after it,
-# at least 185 + 4 ns (architecture, "Timing"). The clock generator's block run gives it
-# (jormash_meas.blocks.phase_budget_ns: 195.3 ns at tt) but takes a minute; the decisions take
-# about 1 ns, so the bound from the architecture serves here.
-BUDGET_NS = 189.0
-
 
 def resolved(path, seen=()):
     """A deck's text with its includes resolved: the project's bench includes inlined (their own
@@ -82,21 +75,13 @@ def run_deck(env):
     return figures(ngspice(folder, text)), folder
 
 
-def transistor_window(folder):
-    """The transistors' windowed mean, as dc_post computes it (same file, same instants)."""
-    params = read_params(folder / "dc.params", ["period", "first", "vdd", "u"])
-    combined, _ = stream.combined_and_stage_one(folder / "stream.txt", params["first"], params["period"],
-                                                window.LENGTH, params["vdd"])
-    return window.windowed_mean(combined), params
-
-
 def main():
     env = environment()
     lower_priority()   # the tone bench keeps its cores (jormash_meas.blocks)
     started = time.monotonic()
     rng = np.random.default_rng(SEED_STIMULUS)
     one, two = stage_record(env, rng, [charge.MID_CODE], "stage_mid", segment_cycles=STAGE_CYCLES)
-    delay = comparator_delay_ns(env)
+    delays, _ = model_blocks(env, noise=False)
     print(f"stage_run_s = {time.monotonic() - started:.0f}")
     print(f"a1u = {one[0]['a1u']:.6f}")
     print(f"a1y = {one[0]['a1y']:.6f}")
@@ -107,8 +92,6 @@ def main():
     print(f"alpha_c16 = {two[0]['alpha'][charge.MID_CODE]:.6f}")
     print(f"gamma = {two[0]['gamma']:.6f}")
     print(f"fit_rms_stage2_mv = {two[1] * 1e3:.4f}")
-    print(f"decide_ns = {delay:.4f}")
-    delays = {"t_cmp1_ns": delay, "t_cmp2_ns": delay, "t_budget_ns": BUDGET_NS}
     model_params = model_parameters(one, two, two[0]["alpha"][charge.MID_CODE], None, delays)
     model = Model(Path(env["dir"]) / "model")
 
@@ -117,8 +100,7 @@ def main():
     if "analog_power_mw" not in found:
         raise MeasurementError("the dc deck printed no analog_power_mw")
     print(f"analog_power_mw = {found['analog_power_mw']:.6g}")
-    dc_post.main(folder)                               # mean_fs, stage1_mean_fs, mean_error_fs
-    mean, params = transistor_window(folder)
+    mean, params = dc_post.main(folder)               # prints mean_fs, stage1_mean_fs, mean_error_fs
     print(f"dc_deck_s = {time.monotonic() - started:.0f}")
 
     # The model from a cold start at the end of the supply ramp (cycle RAMP_CYCLES of the deck):

@@ -32,15 +32,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, charge, trimsearch  # noqa: E402
-from jormash_meas.blocks import (lower_priority, comparator_delay_ns, environment, integrator_noise,  # noqa: E402
-                                 model_parameters, stage_record)
+from jormash_meas.blocks import (environment, lower_priority, model_blocks, model_parameters,  # noqa: E402
+                                 stage_record)
 from jormash_meas.model import Model  # noqa: E402
 
 SEED_STIMULUS = 1729     # the stage run's input pattern (the trim bench's); mismatch comes from the tool's seed
 SEED_NOISE = 1729        # the model's thermal noise: this plus the tool's seed
 STAGE_CYCLES = 20        # measured cycles at mid code: 20 steps for stage two's five coefficients
 LENGTH, BIN = 2**14, 31  # the model's record and its tone's bin
-BUDGET_NS = 189.0        # phi1's rise to phi2's start, at least 185 + 4 ns (architecture, "Timing")
 
 
 def main():
@@ -69,14 +68,8 @@ def main():
     stage_seconds = time.monotonic() - started
 
     blocks_started = time.monotonic()
-    delay = comparator_delay_ns(env)
-    noise = integrator_noise(env)
-    print(f"comparator_delay_ns = {delay:.3f}")
-    print("# Thermal noise a cycle at each integrator's output: an ESTIMATE from .noise of each OTA")
-    print("# loaded by its integrator plus kT/C of both phases (jormash_meas.blocks.integrator_noise).")
-    print(f"noise_estimate_n1_uv = {noise['n1_rms'] * 1e6:.2f}")
-    print(f"noise_estimate_n2_uv = {noise['n2_rms'] * 1e6:.2f}")
-    params = model_parameters(one, two, alpha, noise, {"t_cmp1_ns": delay, "t_cmp2_ns": delay, "t_budget_ns": BUDGET_NS})
+    delays, noise = model_blocks(env)
+    params = model_parameters(one, two, alpha, noise, delays)
     blocks_seconds = time.monotonic() - blocks_started
 
     model_started = time.monotonic()

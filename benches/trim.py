@@ -50,19 +50,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, charge, trimsearch  # noqa: E402
-from jormash_meas.blocks import (lower_priority, SEGMENT_SETTLE, SEGMENT_CYCLES, VREF, comparator_delay_ns,  # noqa: E402
-                                 environment, integrator_noise, model_parameters, stage_record)
+from jormash_meas.blocks import (SEGMENT_CYCLES, VREF, environment, lower_priority,  # noqa: E402
+                                 model_blocks, model_parameters, segments_of, stage_record)
 from jormash_meas.model import Model  # noqa: E402
 
 SEED_STIMULUS = 1729     # the transistors' stimulus pattern is fixed; mismatch comes from the tool's seed
 SEED_SEARCH = 1729       # the model's white stimulus: this plus the tool's seed, one per sample
 PICK_CYCLES = 20         # measured cycles at the pick: a lone segment must fit stage two's five
                          # coefficients by itself too (stage_record fits each record alone first)
-# The comparators' budget, phi1's rise to phi2's start: at least 185 + 4 ns (architecture,
-# "Timing"); the clock generator's block run gives 195.3 ns at tt but takes a minute. Decisions
-# take about 1 ns, so the architecture's bound serves (as in benches/dc.py).
-BUDGET_NS = 189.0
-
 
 def print_stage_one(fit, suffix=""):
     found, rms = fit
@@ -70,19 +65,6 @@ def print_stage_one(fit, suffix=""):
     print(f"a1y{suffix} = {found['a1y']:.6f}")
     print(f"eps1{suffix} = {found['eps1']:.3e}")
     print(f"fit_rms_stage1{suffix}_mv = {rms * 1e3:.4f}")
-
-
-def segments_of(samples, codes, segment_cycles):
-    """Each code's cycles (dv2, v1, y1, y2, v2) from a stage record's samples, as stage_record cuts them."""
-    v1, v2, y1, y2 = (np.asarray(samples[key]) for key in ("v1", "v2", "y1", "y2"))
-    per = SEGMENT_SETTLE + segment_cycles
-    found = {}
-    for index, code in enumerate(codes):
-        cycles = slice(index * per + SEGMENT_SETTLE, (index + 1) * per)
-        found[code] = (np.diff(v2)[cycles], v1[:-1][cycles], y1[cycles], y2[cycles], v2[:-1][cycles])
-        if len(found[code][0]) != segment_cycles:
-            raise MeasurementError(f"code {code}: the record holds {len(found[code][0])} of its {segment_cycles} cycles")
-    return found
 
 
 def main():
@@ -118,16 +100,7 @@ def main():
     stage_seconds = time.monotonic() - started
 
     blocks_started = time.monotonic()
-    delay = comparator_delay_ns(env)
-    noise = integrator_noise(env)
-    delays = {"t_cmp1_ns": delay, "t_cmp2_ns": delay, "t_budget_ns": BUDGET_NS}
-    print(f"comparator_delay_ns = {delay:.3f}")
-    print("# Thermal noise a cycle at each integrator's output: an ESTIMATE from .noise of each OTA")
-    print("# loaded by its integrator plus kT/C of both phases (jormash_meas.blocks.integrator_noise).")
-    for stage in ("1", "2"):
-        print(f"noise_estimate_n{stage}_uv = {noise[f'n{stage}_rms'] * 1e6:.2f}")
-        print(f"noise_estimate_ota{stage}_uv = {noise[f'ota{stage}_uv']:.2f}")
-        print(f"noise_estimate_ktc{stage}_uv = {noise[f'ktc{stage}_uv']:.2f}")
+    delays, noise = model_blocks(env)
     blocks_seconds = time.monotonic() - blocks_started
 
     # 2. The search: the model at each code, leakage and thermal noise off, white stimulus.

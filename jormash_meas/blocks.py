@@ -29,6 +29,11 @@ SEGMENT_CYCLES = 10      # measured cycles for each code (fit rms ~0.01 mV at re
 STEPS_PER_CYCLE = 50     # linearised points a cycle: samples at 0.48 T and 0.60 T lie on them
 STATE_AT, DAC_AT = 24, 30
 INPUT_RANGE = 0.6        # FS: |v1| <= a1*(1 + 0.6)*Vref = 0.64 V, inside the OTA's swing
+# The comparators' budget in the model, phi1's rise to phi2's start: phi1's width plus the gap
+# after it, at least 185 + 4 ns (architecture, "Timing"); the clock generator's block bench
+# (benches/blocks/clkgen.sp) reads 195.3 ns at tt but takes a minute, and the decisions take
+# about 1 ns, so the architecture's bound serves every bench that builds the model.
+PHASE_BUDGET_NS = 189.0
 
 
 # The tone bench (four one-thread records side by side, about an hour and a half in CI) is the
@@ -192,11 +197,21 @@ def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=N
         samples.update(found)
     uu, v1, v2, y1, y2 = (found[key] for key in ("u", "v1", "v2", "y1", "y2"))
     one = charge.stage_one(np.diff(v1), uu, y1, v1[:-1], VREF)
-    segments = {}
+    return one, charge.stage_two_codes(segments_of(found, codes, segment_cycles), VREF)
+
+
+def segments_of(samples, codes, segment_cycles):
+    """Each code's cycles (dv2, v1, y1, y2, v2) from a stage record's samples: a code's segment
+    less its first cycle (SEGMENT_SETTLE), as stage_record fits them."""
+    v1, v2, y1, y2 = (np.asarray(samples[key]) for key in ("v1", "v2", "y1", "y2"))
+    per = SEGMENT_SETTLE + segment_cycles
+    found = {}
     for index, code in enumerate(codes):
         cycles = slice(index * per + SEGMENT_SETTLE, (index + 1) * per)
-        segments[code] = (np.diff(v2)[cycles], v1[:-1][cycles], y1[cycles], y2[cycles], v2[:-1][cycles])
-    return one, charge.stage_two_codes(segments, VREF)
+        found[code] = (np.diff(v2)[cycles], v1[:-1][cycles], y1[cycles], y2[cycles], v2[:-1][cycles])
+        if len(found[code][0]) != segment_cycles:
+            raise MeasurementError(f"code {code}: the record holds {len(found[code][0])} of its {segment_cycles} cycles")
+    return found
 
 
 # ---- The model's other parameters from block simulations (issue 7, part A) ----------------------
@@ -257,21 +272,6 @@ def comparator_delay_ns(env):
     return delay
 
 
-def phase_budget_ns(env):
-    """The comparators' budget (ns): phi1's rise to phi2's rise, phi1's width plus the gap after it.
-
-    From the clock generator's block bench (benches/blocks/clkgen.sp, each phase loaded with
-    150 fF), at the corner of env. About 5 s of one core.
-    """
-    found = block_deck(env, ROOT / "benches" / "blocks" / "clkgen.sp", "clkgen")
-    if "phi1_ns" not in found or "gap12_ns" not in found:
-        raise MeasurementError("the clkgen block gave no phi1 width or gap")
-    budget = found["phi1_ns"] + found["gap12_ns"]
-    if not 0 < budget < T * 1e9:
-        raise MeasurementError(f"phase budget {budget} ns is outside one period")
-    return budget
-
-
 # Capacitors as the kit's typical model gives them (tools-and-traps: cap_mim_m3_1,
 # C = 2.0 fF/um2 * (w + 0.15)*(l + 0.15)); the estimate takes the typical value at every corner.
 MIM_FF_PER_UM2, MIM_DW_UM = 2.0, 0.15
@@ -282,21 +282,24 @@ def mim_ff(w, l):
     return MIM_FF_PER_UM2 * (w + MIM_DW_UM) * (l + MIM_DW_UM)
 
 
-def cell_capacitors(cell, prefixes):
-    """Total typical capacitance (F) of the instances of cells/CELL.spice whose names start with
-    each prefix (one side), e.g. {"XCS1P": 5e-13}."""
-    totals = {prefix: 0.0 for prefix in prefixes}
+def cell_plates(cell, prefix):
+    """The plate sizes (w, l in um) of the cap_mim_m3_1 instances of cells/CELL.spice whose names
+    start with prefix (one side), in the file's order."""
+    plates = []
     for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
         words = line.split()
-        if len(words) < 4 or words[3] != "sky130_fd_pr__cap_mim_m3_1":
+        if len(words) < 4 or words[3] != "sky130_fd_pr__cap_mim_m3_1" or not words[0].upper().startswith(prefix):
             continue
         size = dict(re.findall(r"(\w+)=([0-9.]+)", line))
-        for prefix in prefixes:
-            if words[0].upper().startswith(prefix):
-                totals[prefix] += mim_ff(float(size["w"]), float(size["l"])) * 1e-15
-    if not all(totals.values()):
-        raise MeasurementError(f"cells/{cell}.spice: no capacitor found for {[p for p, c in totals.items() if not c]}")
-    return totals
+        plates.append((float(size["w"]), float(size["l"])))
+    if not plates:
+        raise MeasurementError(f"cells/{cell}.spice: no capacitor named {prefix}*")
+    return plates
+
+
+def plates_farad(plates):
+    """Total typical capacitance (F) of a list of plates."""
+    return sum(mim_ff(w, l) for w, l in plates) * 1e-15
 
 
 NOISE_DECK = """\
@@ -335,10 +338,10 @@ wrdata noise.txt onoise_spectrum
 def _side(side, feedback, sampling, out, vg, top, bottom):
     lines = [f"* side {side}: Cf from the virtual ground to the output; the sampling capacitors' top plate"
              f" reaches the virtual ground through the phi2 switch, their bottom plates the DAC or vcm"]
-    lines += [f"XCF{side}{k} {vg} {out} sky130_fd_pr__cap_mim_m3_1 w={w} l={w}" for k, w in enumerate(feedback)]
+    lines += [f"XCF{side}{k} {vg} {out} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}" for k, (w, l) in enumerate(feedback)]
     lines += [f"Rt{side} {vg} {top} 1k noisy=0"]
-    for k, w in enumerate(sampling):
-        lines += [f"XCS{side}{k} {top} {bottom}{k} sky130_fd_pr__cap_mim_m3_1 w={w} l={w}",
+    for k, (w, l) in enumerate(sampling):
+        lines += [f"XCS{side}{k} {top} {bottom}{k} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}",
                   f"Rb{side}{k} {bottom}{k} {'bpin' if side == 'p' else '0'} 1k noisy=0"]
     return lines
 
@@ -357,17 +360,20 @@ def integrator_noise(env):
       Cf, so it reaches the output times C/Cf.
     Returns {"n1_rms", "n2_rms", and the parts}. Two .noise runs of about 2 s each.
     """
-    one = cell_capacitors("stage1", ["XCS1P", "XCF1P"])
-    two = cell_capacitors("stage2", ["XCY2P", "XCD2P", "XCF2P"])
-    cs1, cf1 = one["XCS1P"], one["XCF1P"]
-    cf2 = two["XCF2P"]
-    cs2 = 0.8 * cf2                  # alpha = 0.8 at code 16 (the array's extraction gives 529 fF)
-    c2 = cs2 + two["XCY2P"] + two["XCD2P"]
+    # One side's plates, as the cells give them: stage one's Cs1 and Cf1; stage two's Cf2, and on
+    # its input Cs2 at mid code (the trim array's Cfix plates and bit 4's 16 units), Cy2 and Cd2.
+    cs1, cf1 = cell_plates("stage1", "XCS1P"), cell_plates("stage1", "XCF1P")
+    cf2 = cell_plates("stage2", "XCF2P")
+    in2 = (cell_plates("trim_array", "XCFP") + cell_plates("trim_array", "XCB4P")
+           + cell_plates("stage2", "XCY2P") + cell_plates("stage2", "XCD2P"))
+    # Cs2 in the kT/C term is alpha*Cf2 at code 16 (0.8 Cf2; the array's extraction gives 529 fF,
+    # the plates alone 524 fF without the drawing's wiring).
+    c2 = 0.8 * plates_farad(cf2) + plates_farad(cell_plates("stage2", "XCY2P") + cell_plates("stage2", "XCD2P"))
     kt = BOLTZMANN * (float(env["temp"]) + 273.15)
     result = {}
     stages = {
-        "1": (cs1, cf1, [11.03] * 4, [11.03] * 2),
-        "2": (c2, cf2, [18.03], [7.58] * 4 + [1.05] * 16 + [11.35, 11.35]),
+        "1": (plates_farad(cs1), plates_farad(cf1), cf1, cs1),
+        "2": (c2, plates_farad(cf2), cf2, in2),
     }
     for stage, (c, cf, feedback, sampling) in stages.items():
         network = _side("p", feedback, sampling, "outp", "vgn", "tp", "bsp") + _side("n", feedback, sampling, "outn", "vgp", "tn", "bsn")
@@ -386,6 +392,25 @@ def integrator_noise(env):
         result[f"ktc{stage}_uv"] = 1e6 * ktc_v2**0.5
         result[f"n{stage}_rms"] = (ota_v2 + ktc_v2) ** 0.5
     return result
+
+
+def model_blocks(env, noise=True):
+    """The model's parameters that block benches give besides the stage record, printed: the
+    comparators' delay held against the phase budget, and (noise=True) the .noise estimate.
+    Returns (delays, noise or None) for model_parameters."""
+    delay = comparator_delay_ns(env)
+    print(f"comparator_delay_ns = {delay:.3f}")
+    delays = {"t_cmp1_ns": delay, "t_cmp2_ns": delay, "t_budget_ns": PHASE_BUDGET_NS}
+    if not noise:
+        return delays, None
+    found = integrator_noise(env)
+    print("# Thermal noise a cycle at each integrator's output: an ESTIMATE from .noise of each OTA")
+    print("# loaded by its integrator plus kT/C of both phases (jormash_meas.blocks.integrator_noise).")
+    for stage in ("1", "2"):
+        print(f"noise_estimate_n{stage}_uv = {found[f'n{stage}_rms'] * 1e6:.2f}")
+        print(f"noise_estimate_ota{stage}_uv = {found[f'ota{stage}_uv']:.2f}")
+        print(f"noise_estimate_ktc{stage}_uv = {found[f'ktc{stage}_uv']:.2f}")
+    return delays, found
 
 
 def model_parameters(stage_one_fit, stage_two_fit, alpha, noise, delays, vref=VREF):

@@ -1,4 +1,4 @@
-"""dc bench: the windowed mean of the combined stream minus the input (runs after the deck).
+"""dc bench: the windowed mean of the combined stream minus the input (benches/dc.py runs it after the deck).
 
 Reads $SIGNOFF_DIR/stream.txt (wrdata of the combiner's three output bits) and
 $SIGNOFF_DIR/dc.params (the deck's echo of its timing and input), and prints
@@ -27,6 +27,7 @@ def main(folder):
     print(f"mean_fs = {mean:.6f}")
     print(f"stage1_mean_fs = {window.windowed_mean(y1):.6f}")
     print(f"mean_error_fs = {mean - params['u']:.6f}")
+    return mean, params
 
 
 if __name__ == "__main__":

@@ -36,6 +36,7 @@ import math
 import numpy as np
 
 from . import MeasurementError, tone
+from .charge import CODES, MID_CODE
 
 FS = 2.56e6
 OSR = 64
@@ -45,7 +46,6 @@ WHITE_AMPLITUDE = 0.5          # the search's stimulus: uniform in +-0.5 FS (rev
 TONE_AMPLITUDE = 0.5           # -6 dBFS
 LOW_BAND_TONE_BIN = 511        # of 2**18: 4990.2 Hz (review R1)
 SNDR_CYCLES, SNDR_BIN = 2**16, 127   # 4960.9 Hz
-CODES, MID_CODE = 32, 16
 INPUT_DELAY = 1                # the input's delay in the model's combined stream (above)
 WHITE_SETTLE = 64              # cycles run before a white record
 NOT_REMOVED = 1e-8             # FS**2 in the low band: far above any leak the trim range can give

@@ -16,14 +16,16 @@ exits non-zero; a miss is listed, not a failure.
 
 import argparse
 import datetime
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from jormash_meas.blocks import figures  # noqa: E402
+
 CONFIG = "signoff/jormash.toml"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 COLUMNS = [
     ("least_delta_code", "least", "{:.0f}"),
     ("pick_code", "pick", "{:.0f}"),
@@ -42,24 +44,12 @@ COLUMNS = [
 REQUIRED = ("pick_code", "least_delta_code", "gain_error_after_pct", "gain_error_before_pct")
 
 
-def figures(path):
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
-
-
 def runs_of(folder):
     """(run name, figures or None) for each run folder of the trim bench under a corner's --out."""
     found = []
     for log in sorted((folder / "spec" / "trim").glob("**/command.log")):
         name = str(log.parent.relative_to(folder / "spec" / "trim"))
-        values = figures(log)
+        values = figures(log.read_text(errors="replace"))
         found.append((name, values if all(key in values for key in REQUIRED) else None))
     return found
 

@@ -5,15 +5,12 @@
                                     [--out docs/img] [--work build/D/plots]
 
 --trim: the folder of a trim bench run at tt (`signoff sim signoff/jormash.toml trim --corner
-tt --samples 0 --out RUN`): its command.log gives the model's parameters as the bench printed
-them (stage one's a1u, a1y, eps1, off1; alpha at codes 0, 1, 2, 4, 8, 16; beta, gamma, eps2;
-the thermal-noise ESTIMATE; the comparator's delay; the search's seed and the pick), built
-into the model's parameters by the trim bench's own functions (jormash_meas.blocks.
-model_parameters, jormash_meas.charge.alpha_of_codes and delta, the bench's BUDGET_NS). Where the
-bench printed no off2_mv (issue 7's prints none), off2 is fitted again from the run's own stage
-record (macro_bits) by the bench's functions. The printed digits are too few to give the bench's model streams again (they are
-chaotic in the parameters), so the parameters the model runs with are the bench's own model
-files in the run (full precision), each checked against the printed figures; the SNDR and the
+tt --samples 0 --out RUN`): the model's parameters are the bench's own model files in the run
+(model/sndr_pick/params.txt, everything on at the pick, and each code's alpha from
+model/search_cNN/params.txt), at full precision: the model's streams are chaotic in the
+parameters, so the printed digits alone would not give the bench's streams again. Each is
+checked against the figures the bench printed in command.log (the bits' alphas, a1y, gamma, the
+noise estimate, the comparator's delay, the search's seed and the pick), and the SNDR and the
 search's figures drawn here must equal those the bench printed. Figures 1-3 rerun the model
 (model/jormash_model.sv):
   model_spectrum.png  the combined stream's spectrum at the picked code, everything on (thermal
@@ -39,7 +36,6 @@ the run it drew them from; any run that fails or disagrees stops it (exit 1).
 """
 
 import argparse
-import importlib.util
 import math
 import re
 import shutil
@@ -58,22 +54,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from jormash_meas import MeasurementError, charge, trimsearch  # noqa: E402
-from jormash_meas.blocks import (SEGMENT_CYCLES, SEGMENT_SETTLE, VREF, figures, model_parameters,  # noqa: E402
-                                 record_samples)
-from jormash_meas.model import PARAM_NAMES, Model, check_params, combine  # noqa: E402
+from jormash_meas.blocks import figures  # noqa: E402
+from jormash_meas.model import Model, check_params, combine  # noqa: E402
 
 SIZE_IN, DPI = (8.0, 5.0), 100          # 800 x 500 px
 LEVEL_M6 = 20 * math.log10(trimsearch.TONE_AMPLITUDE)   # the bench's -6 dBFS tone (-6.02 dBFS)
 LEVELS_DBFS = [*range(-100, -5, 5), LEVEL_M6, -4, -3, -2, -1, 0]
 WAVE_WINDOW_NS = (-20.0, 200.0)         # the settle plot's span about phi2's rise
-
-
-def trim_bench():
-    """benches/trim.py as a module (its functions and constants; main() is not run)."""
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def printed(folder, log):
@@ -90,50 +77,14 @@ def need(found, names, where):
     return [found[name] for name in names]
 
 
-def refit_stage_two(bench, folder):
-    """Stage two's shared fit (beta, gamma, eps2, off2) again from the bench's first stage record
-    (macro_bits/record.txt), by the bench's own functions: for a run whose bench printed no off2_mv."""
-    header = (Path(folder) / "header.spice").read_text()
-    vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
-    codes = [0, *charge.BIT_CODES]
-    cycles = (SEGMENT_SETTLE + SEGMENT_CYCLES) * len(codes) + 1
-    samples = record_samples(Path(folder) / "macro_bits" / "record.txt", cycles, vdd)
-    return charge.stage_two_codes(bench.segments_of(samples, codes, SEGMENT_CYCLES), VREF)[0]
-
-
 def trim_inputs(folder):
-    """The model's parameters at every code, deltas, the seed and the bench's pick, as the trim bench built them.
-
-    off2: the trim bench of issue 7 prints off1_mv but not off2_mv; for such a run, stage two's
-    fit is taken again from the run's own record (refit_stage_two), and its beta and gamma must
-    read as the bench printed them.
-    """
-    bench = trim_bench()
+    """The model's parameters at every code, deltas, the seed and the bench's pick, as the trim bench ran them."""
     found = printed(folder, "command.log")
     where = f"{folder}/command.log"
-    if "off2_mv" not in found:
-        again = refit_stage_two(bench, folder)
-        for name in ("beta", "gamma"):
-            if abs(again[name] - need(found, [name], where)[0]) > 2e-6:
-                raise MeasurementError(f"the refit of {folder}/macro_bits gives {name} = {again[name]:.6f}, "
-                                       f"the bench printed {found[name]}")
-        found["off2_mv"] = again["off2"] * 1e3
-        print(f"# {where} printed no off2_mv: off2 = {found['off2_mv']:.4f} mV from the refit of its macro_bits record")
-    a1u, a1y, eps1, off1_mv = need(found, ["a1u", "a1y", "eps1", "off1_mv"], where)
-    beta, gamma, eps2, off2_mv = need(found, ["beta", "gamma", "eps2", "off2_mv"], where)
-    bits = need(found, [f"alpha_c{code:02d}" for code in (0, *charge.BIT_CODES)], where)
-    n1, n2, delay, seed, pick = need(found, ["noise_estimate_n1_uv", "noise_estimate_n2_uv", "comparator_delay_ns",
-                                             "search_seed", "pick_code"], where)
-    one = {"a1u": a1u, "a1y": a1y, "eps1": eps1, "off1": off1_mv * 1e-3}
-    two = {"beta": beta, "gamma": gamma, "eps2": eps2, "off2": off2_mv * 1e-3}
-    alphas = charge.alpha_of_codes(bits[0], dict(zip(charge.BIT_CODES, bits[1:])))
-    deltas = [charge.delta(alpha, a1y, gamma) for alpha in alphas]
-    noise = {"n1_rms": n1 * 1e-6, "n2_rms": n2 * 1e-6}
-    delays = {"t_cmp1_ns": delay, "t_cmp2_ns": delay, "t_budget_ns": bench.BUDGET_NS}
-    params = [model_parameters(one, two, alpha, noise, delays) for alpha in alphas]
-    params = bench_files(folder, params, int(pick))
+    seed, pick = (int(value) for value in need(found, ["search_seed", "pick_code"], where))
+    params = bench_files(folder, found, where, pick)
     deltas = [charge.delta(p["alpha"], p["a1y"], p["gamma"]) for p in params]
-    return found, params, deltas, int(seed), int(pick)
+    return found, params, deltas, seed, pick
 
 
 def read_params(path):
@@ -148,27 +99,25 @@ def read_params(path):
     return values
 
 
-def bench_files(folder, built, pick):
-    """The same parameters at full precision, from the files the bench wrote for its model runs.
-
-    The printed figures carry 4-7 digits; the model's streams are chaotic in them (a rounding
-    moves the -6 dBFS SNDR by some 0.3 dB and a code's low-band noise by some 0.5 dB, the
-    records' own spread), so the figures here match the bench's only with its own values:
-    model/sndr_pick/params.txt (everything on, at the pick) and each code's alpha from
-    model/search_cNN/params.txt. Each must agree with the printed figures to their rounding.
-    """
+def bench_files(folder, found, where, pick):
+    """The parameters of each code at full precision, from the files the bench wrote for its model
+    runs: model/sndr_pick/params.txt (everything on, at the pick) with each code's alpha from
+    model/search_cNN/params.txt; each checked against the figures the bench printed, to their
+    rounding."""
     model = Path(folder) / "model"
     on = read_params(model / "sndr_pick" / "params.txt")
-    exact = []
-    for code, params in enumerate(built):
-        alpha = read_params(model / f"search_c{code:02d}" / "params.txt")["alpha"]
-        exact.append(dict(on, alpha=alpha))
-        for name in PARAM_NAMES:
-            if not math.isclose(exact[code][name], params[name], rel_tol=1e-3, abs_tol=1.01e-7):
-                raise MeasurementError(f"code {code}: {name} = {exact[code][name]!r} in the bench's model files, "
-                                       f"{params[name]!r} from its printed figures")
+    exact = [dict(on, alpha=read_params(model / f"search_c{code:02d}" / "params.txt")["alpha"])
+             for code in range(charge.CODES)]
     if exact[pick]["alpha"] != on["alpha"]:
         raise MeasurementError(f"model/sndr_pick's alpha is not code {pick}'s")
+    checks = [(f"alpha_c{code:02d}", exact[code]["alpha"], 1) for code in (0, *charge.BIT_CODES)]
+    checks += [("a1y", on["a1y"], 1), ("gamma", on["gamma"], 1), ("eps2", on["eps2"], 1),
+               ("noise_estimate_n1_uv", on["n1_rms"], 1e6), ("noise_estimate_n2_uv", on["n2_rms"], 1e6),
+               ("comparator_delay_ns", on["t_cmp1_ns"], 1)]
+    for name, value, scale in checks:
+        shown = need(found, [name], where)[0]
+        if not math.isclose(value * scale, shown, rel_tol=1e-3, abs_tol=1.01e-6):
+            raise MeasurementError(f"{name}: {value * scale!r} in the bench's model files, {shown!r} printed")
     print(f"# model parameters: the bench's files under {model} (full precision), checked against command.log")
     return exact
 
