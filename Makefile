@@ -12,16 +12,13 @@ all: rtl
 
 RTL_SV := rtl/combiner.sv rtl/sinc3_dec64.sv rtl/jormash_dig.sv
 
-# The combiner as Icarus code for d_cosim in the whole-circuit decks; the logic top compiled by
-# Icarus and read by Yosys (read_slang, as the flow reads it) and mapped to generic gates: a
-# check that it elaborates and synthesises, with its cell count in the log.
-rtl: build/rtl/combiner.vvp build/rtl/jormash_dig.vvp build/rtl/jormash_dig.yosys.log
+# The combiner as Icarus code for d_cosim in the whole-circuit decks; the logic top read by Yosys
+# (read_slang, as the flow reads it) and mapped to generic gates: a check that it synthesises,
+# with its cell count in the log (the logic and reset benches compile it in Icarus themselves).
+rtl: build/rtl/combiner.vvp build/rtl/jormash_dig.yosys.log
 build/rtl/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
-build/rtl/jormash_dig.vvp: $(RTL_SV)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s jormash_dig -o $@ $^
 build/rtl/jormash_dig.yosys.log: $(RTL_SV)
 	@mkdir -p $(@D)
 	yosys -q -l $@ -p 'read_slang $^ --top jormash_dig; synth -top jormash_dig; check -assert; stat'

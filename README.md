@@ -129,8 +129,8 @@ design notes); bias 49-52 uA with ibias and each OTA 78-82 uA (new circuit). Cro
   extracted array in every bench that holds stage two), then the open items.
 - Also: `make layout` (build/gds/trim_array.gds, never committed, and docs/img/trim_array.png),
   `make blocks` (each block's own bench at `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim` (the
-  trim bench at tt, ss_cold and ff_hot under 20 mismatch samples each, outside CI, about 70
-  minutes on 6 cores; it writes the committed table `runs/trim.md`), `make logic` (the logic
+  trim bench at tt, ss_cold and ff_hot under 20 mismatch samples each, outside CI, about an
+  hour on 6-7 cores; it writes the committed table `runs/trim.md`), `make logic` (the logic
   bench and the reset test), `make flow` (the stock OpenROAD flow on the logic, about 2.5
   minutes), `make crossings` (each block's shortest bench at the crossing corners of
   `crossings/crossings.toml`; figures in `crossings/README.md`).
