@@ -1,5 +1,5 @@
 """The logic bench's reference (benches/logic.py): the sinc3 kernel, the word alignment, and
-the combined stream's reset sample, checked on streams whose answer is known by hand."""
+the combined stream's reset sample, checked on streams whose answer follows in closed form (an impulse, a constant)."""
 
 import importlib.util
 from pathlib import Path

@@ -18,7 +18,7 @@ from jormash_meas import MeasurementError, tone  # noqa: E402
 from jormash_meas.model import Model, combine, ideal_params  # noqa: E402
 
 # tests/cases/model_params_garbled.txt and model_params_misnamed.txt: the ideal parameters as
-# write_params writes them, with one entry broken by hand (gamma not a number; alpha misspelt).
+# write_params writes them, with one entry broken (gamma not a number; alpha misspelt).
 CASES = Path(__file__).resolve().parent / "cases"
 
 
