@@ -166,6 +166,7 @@ the end of `make test`.
 
 | run | what | time |
 |---|---|---|
+| CI (`.ci/run`, 8 cores), commit 3c8093f, this session (issue 7, after the review's mends) | the same | about 50 min (make test 2966 s): SIGNOFF PASS trim_array; SIGNOFF PASS jormash, 37 of 37 items, faults 3 of 3; every row's worst figure as in the run of 1c0a045 below |
 | CI (`.ci/run`, 8 cores), commit 1c0a045, this session (issue 7) | pytest (82 tests, 61 s), `make layout`, `signoff run` of both configurations | about 56 min (make test 3317 s): SIGNOFF PASS trim_array; SIGNOFF PASS jormash, 37 of 37 items, faults 3 of 3 (OTA, stage-two wiring, logic); the 18 trim runs done 10.5 min into the macro's run, the tone bench from then to 52 min (41.4 min, 2.3 s a cycle with the others below its priority), the 6 dc runs 24-25 min each, the flow 4.5 min |
 | CI (`.ci/run`, 8 cores), commit f364811, session of issue 6 | pytest, `make layout`, `signoff run` of both configurations (the macro's with `-j 8`) | 109 min (make test 6512 s; SIGNOFF PASS trim_array, SIGNOFF OPEN jormash); four runs of the lead's beside it for its last hour; near the 120-minute limit |
 | trim_array configuration | DRC (Magic, KLayout), LVS, extraction, the array bench at three corners, the layout fault | about 30 s |
