@@ -1,5 +1,6 @@
-# jormash: trimmed MASH 1-1 switched-capacitor sigma-delta modulator, SKY130.
-# Every target runs from the project's root. Logs and results go to build/.
+# -------------------------------------------------------------------------
+# Makefile: jormash build, benches and tests
+# -------------------------------------------------------------------------
 SHELL    := /bin/bash
 CONFIG   := signoff/jormash.toml
 PYTHON   ?= python3
@@ -46,7 +47,7 @@ macro: rtl layout
 	@cat build/signoff/jormash.sim.dc+tone/spec/table.md
 
 # The drawn trim array (klayout.db, the kit's Python in $PYTHON_EXE): build/gds/trim_array.gds,
-# never committed, and its picture docs/img/trim_array.png.
+# never committed, and its picture doc/img/trim_array.png.
 layout:
 	$(PYTHON_EXE) layout/trim_array.py
 

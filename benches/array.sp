@@ -1,15 +1,10 @@
 jormash array bench: the trim array alone, Cs2(code) from the charge its top plates take
-* Both sides at once, as stage two drives them: tp and tn are held at vcm (0.8 V) by sources,
-* the code is static, and the driven plates step by +-0.2 V (inp up, inn down, 1 ns edges)
-* from vcm. Cs2 of a side = the charge through its top-plate source, integrated over the
-* step and its settling (the switches' R_on times at most 46 fF settles in well under 1 ns),
-* over the step. Codes 0, 1, 2, 4, 8, 16 and 31: each bit's weight w_k = Cs2(2^k) - Cs2(0).
-* Figures, each the worse of the p and n sides:
-*   range_pct   the smaller of |Cs2(0)/Cs2(16) - 1| and |Cs2(31)/Cs2(16) - 1| (the locked row)
-*   lsb_pct     (Cs2(31) - Cs2(0))/31 over Cs2(16)
-*   step_err_pct the largest |Cs2(k+1) - Cs2(k) - LSB| over Cs2(16): a step from a code whose
-*               lowest zero bit is j equals w_j - (w_0 + ... + w_(j-1)), so five steps say all
-* and, per side, cs2p_c16_ff / cs2n_c16_ff and range_p_pct / range_n_pct.
+* -------------------------------------------------------------------------
+* array.sp: trim array alone, Cs2 from its top-plate charge
+* -------------------------------------------------------------------------
+* range_pct is the smaller of |Cs2(0)/Cs2(16) - 1| and |Cs2(31)/Cs2(16) - 1|, the worse side.
+* A step from a code whose lowest zero bit is j equals w_j - (w_0 + ... + w_(j-1)), so the
+* five bit steps give every step's error (step_err_pct).
 Vdd vdda 0 {vdd}
 Vss vssa 0 0
 Vcm vcm 0 0.8

@@ -1,8 +1,8 @@
-"""jormash measurement code: the figures that the benches print, computed from what ngspice wrote.
-
-Each function raises MeasurementError on an input it cannot read or judge; a bench that
-calls it then prints nothing for that figure, which the sign-off reads as a failed run.
-"""
+# -------------------------------------------------------------------------
+# __init__.py: measurement code behind the benches' figures
+# -------------------------------------------------------------------------
+# Every function raises MeasurementError on an input it cannot read or judge, so that the
+# bench prints no figure and the sign-off reads a failed run.
 
 
 class MeasurementError(ValueError):

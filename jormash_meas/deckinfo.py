@@ -1,4 +1,6 @@
-"""The few numbers a deck echoes for its post script: 'name = value' lines in a file."""
+# -------------------------------------------------------------------------
+# deckinfo.py: numbers a deck echoes for its post script
+# -------------------------------------------------------------------------
 
 import math
 

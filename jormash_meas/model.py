@@ -1,31 +1,8 @@
-"""The real-number model (model/jormash_model.sv) as the benches run it.
-
-Model(folder) compiles the model and its bench (model/jormash_model_tb.sv) into folder, with
-Verilator (--binary; Icarus with simulator="icarus": the same streams, bit for bit, about 30
-times slower). Model.run writes the parameters to a file in folder/NAME, runs the binary and
-returns the two streams, y1[n] and y2[n] as +-1: the bits that stage one's and stage two's
-DACs use in cycle n, decided on v1[n] and v2[n] (jormash_meas.charge's index convention).
-
-Seeds: the stimulus's samples come from jormash_rng's stream 0 of `seed`, the thermal noise's
-from its stream 1 of the same seed (model/jormash_rng.sv: each stream starts from splitmix64 of
-the seed and its number): separate sequences. A white stimulus draws one sample a cycle and the
-noise four (two Gaussian samples) whatever the other settings, so a seed gives the same input
-samples with noise on or off, at every code and amplitude (scaled by the amplitude), and the
-same noise samples (scaled by n1_rms, n2_rms) at every code.
-
-Speed (tests/test_model.py prints it; python3 -m jormash_meas.model FOLDER): 2**18 cycles in
-0.15-0.4 s with Verilator after a 6-12 s compile (one job: a bench run takes one
-core), 9.3 s with Icarus (this machine).
-
-Parameters (volts differential; noise in volts rms a cycle at each integrator's output):
-  a1u a1y eps1 off1            stage one's charge step (jormash_meas.charge.stage_one)
-  alpha beta gamma eps2 off2   stage two's (jormash_meas.charge.stage_two)
-  vref                         reference, differential
-  n1_rms n2_rms                thermal noise a cycle
-  t_cmp1_ns t_cmp2_ns          comparators' decision time
-  t_budget_ns                  phi1's rise to phi2's start; a slower comparator's DAC takes its
-                               previous decision (counted in Model.late)
-"""
+# -------------------------------------------------------------------------
+# model.py: compiles and runs the real-number model
+# -------------------------------------------------------------------------
+# The stimulus comes from jormash_rng's stream 0 of a seed and the noise from stream 1, one
+# white sample and four noise draws a cycle, so a seed gives the same samples at every code.
 
 import math
 import shutil

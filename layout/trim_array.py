@@ -1,32 +1,10 @@
-"""Draws cells/trim_array.spice as one cell: build/gds/trim_array.gds and docs/img/trim_array.png.
-
-Run from the project's root with the kit's Python: $PYTHON_EXE layout/trim_array.py (make layout).
-
-Floor plan (um, origin at the array's centre):
-- Unit block: 8 x 8 cap_mim_m3_1 units of 1.05 um (columns 5.5 um apart, rows 2.6 um).
-  Columns 0, 3, 4, 7 are the p side, 1, 2, 5, 6 the n side, so each side's columns share the
-  centre. Within a side every unit at (c, r) has a partner of the same bit at (7-c, 7-r): each
-  bit of each side is centred on the array's centre, except bit 0 (one unit a side), whose unit
-  sits next to the centre with a dummy at its partner's place. The n side's pattern is the p
-  side's moved one column over, so both sides are routed alike.
-- Cfix: four 7.58 um plates a side in two groups of 2 x 2 at x = +-28.1 and +-38.4, the p and n
-  plates cross-coupled (p at the left group's outer-top and inner-bottom, and at the point
-  mirrors of those in the right group), so Cfix of both sides is centred on the units' centre.
-- A ring of 1.05 um dummy units on one metal-3 frame tied to vssa, each dummy's top plate tied
-  to the frame through metal 4: both plates of every ring dummy on vssa. The ring leaves gaps
-  where the top-plate lines (metal 4, top side) and the bottom-plate tracks (metal 2, bottom
-  side) cross it. The two dummies inside the unit block (bit 0's partner places) have both
-  plates on their column's top-plate line, t<side>.
-- Top plates: via3 on every plate to a metal-4 line per column, up across the ring to the
-  metal-3 buses tn and tp; every line crosses the other side's bus, so p and n see the same.
-- Bottom plates: each plate's metal-3 tab and via2 to a metal-2 track in the channel right of
-  its column, down across the ring to the metal-3 buses of the bit nodes and inp/inn.
-- Below the buses: the tgate_trim switches, one slice per bit and side (bit = 1 to inp/inn,
-  bit = 0 to vcm), p slices left and n slices right, mirrored, and the five code inverters.
-Kit rules that set the spacings: capm width >= 1.0, spacing >= 0.84, <= 20 um a side, metal 3
-around capm >= 0.14, metal 3 of another net >= 1.34 from a capm (Magic), via3 on capm >= 0.14
-inside it, metal 2 >= 0.14 from a capm it does not cover (KLayout).
-"""
+# -------------------------------------------------------------------------
+# trim_array.py: draws the trim array, GDS and picture
+# -------------------------------------------------------------------------
+# $PYTHON_EXE layout/trim_array.py (make layout) writes build/gds/trim_array.gds and
+# doc/img/trim_array.png. Spacings follow these kit rules: capm width >= 1.0 um, spacing >= 0.84,
+# at most 20 um a side, metal 3 around capm >= 0.14, metal 3 of another net >= 1.34 from a capm
+# (Magic), via3 on capm >= 0.14 inside it, metal 2 >= 0.14 from a capm it does not cover (KLayout).
 
 import sys
 from pathlib import Path
@@ -35,7 +13,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "trim_array.gds"
-PNG = ROOT / "docs" / "img" / "trim_array.png"
+PNG = ROOT / "doc" / "img" / "trim_array.png"
 
 L = {  # sky130 GDS layers (layer, datatype)
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),

@@ -1,18 +1,8 @@
 #!/usr/bin/env python3
-"""The model against a stage record of the macro's transistors, cycle by cycle.
-
-Reads a stage record at one code (the dc bench's stage_mid: jormash_meas.blocks.stage_record,
-[16], 40 measured cycles), fits the model's parameters to it (jormash_meas.charge), drives the
-model (noise off, comparators on time) with the record's own input u[n] from the record's
-first measured state v1[0], v2[0], and prints how many cycles' y1 and y2 agree, with the first
-cycle that differs. A second comparison restarts the model from the transistors' state every
-cycle (one step each), which leaves out the drift that a free-running loop accumulates.
-
-    python3 model/compare_record.py RECORD.txt [--cycles 40] [--vdd 1.8] [--folder build/model_compare]
-
-Figures from the transistor record (schematic blocks with the trim array's extraction, as the
-bench ran them) and from the model with the parameters fitted to that same record.
-"""
+# -------------------------------------------------------------------------
+# compare_record.py: model against a transistor stage record
+# -------------------------------------------------------------------------
+# python3 model/compare_record.py RECORD.txt [--cycles 40] [--vdd 1.8] [--folder DIR]
 
 import argparse
 import sys
@@ -29,7 +19,7 @@ from jormash_meas.model import Model  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="The model against a transistor stage record, cycle by cycle.")
     parser.add_argument("record")
     parser.add_argument("--cycles", type=int, default=40, help="measured cycles of the one code")
     parser.add_argument("--vdd", type=float, default=1.8)

@@ -1,20 +1,8 @@
-// jormash_model: the MASH 1-1 modulator as real numbers, one step a clock cycle
-// (architecture, "Model and trim"; the coefficients are those that jormash_meas.charge fits
-// to the transistors' charge steps, with the same index convention).
-//
-// At phi1's rising edge of cycle n both comparators decide on the held states v1[n], v2[n]:
-//     d1[n] = sgn(v1[n]),  d2[n] = sgn(v2[n])          (sgn(0) = +1)
-// and in phi2 both integrators step, each DAC with the bit its latch holds (y1, y2):
-//     v1[n+1] = v1[n] + a1u*u[n]*Vref - a1y*y1[n]*Vref - eps1*v1[n] + off1 + n1[n]
-//     v2[n+1] = v2[n] + alpha*v1[n] - beta*y1[n]*Vref - gamma*y2[n]*Vref - eps2*v2[n] + off2 + n2[n]
-// The comparators' delay is held against the phase budget (phi1's rise to phi2's start): a
-// comparator slower than the budget has not latched when phi2 begins, so its DAC, and the
-// logic that samples at phi2's rise, still see its previous decision: y[n] = d[n-1]. Such
-// cycles are counted (late1, late2). The delay is one number a comparator (its slowest
-// small-input decision, from the comparator's block run), so either every decision is late or none.
-//
-// n1, n2: thermal noise, Gaussian, n1_rms and n2_rms volts a cycle at each integrator's output
-// (differential), from the seeded stream of jormash_rng (noise_seed). All voltages differential.
+// ------------------------------------------------------------------------
+// jormash_model.sv: MASH 1-1 modulator as real numbers, one cycle a step
+// ------------------------------------------------------------------------
+// A comparator slower than t_budget_ns has not latched when phi2 begins, so its DAC still
+// uses the previous decision; such cycles are counted in late1 and late2.
 `timescale 1ns / 1ps
 module jormash_model (
     input  logic    clk,          // rising edge: phi1's, the comparators' decision

@@ -1,18 +1,7 @@
-// jormash_model_tb: runs jormash_model for a count of cycles and writes its two streams.
-//
-// Parameter file (+params=FILE): the model's fifteen coefficients, one "name value" a line,
-// in the order of name_of below (jormash_meas.model writes it); a missing, misnamed, unreadable,
-// extra or non-finite entry stops the run with $fatal.
-// Plusargs: +out=FILE +cycles=N +stimulus=white|tone|dc|file +amplitude=A (full scale) +bin=K
-// +seed=S +noise_seed=S +u_file=FILE +v1_start=V +v2_start=V.
-//   white: u[n] = A*(2*r[n] - 1), r[n] uniform from jormash_rng's stream 0 of seed S, one
-//          draw a cycle: the same samples for a seed whatever the other settings;
-//   tone:  u[n] = A*sin(2*pi*K*n/N), coherent over the N cycles;
-//   dc:    u[n] = A;
-//   file:  u[n] from FILE, one number a line (a record's own input, to compare streams);
-// the states start at v1_start, v2_start (default zero).
-// Output: one line a cycle, "y1 y2" as 1 (+1) or 0 (-1), the bits the DACs used in that
-// cycle; then "late1 = ..." and "late2 = ..." on standard output.
+// ------------------------------------------------------------------------
+// jormash_model_tb.sv: runs the model for a count of cycles
+// ------------------------------------------------------------------------
+// A missing, misnamed, extra or non-finite parameter stops the run with $fatal.
 `timescale 1ns / 1ps
 module jormash_model_tb;
     import jormash_rng::*;

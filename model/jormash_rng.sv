@@ -1,11 +1,9 @@
+// ------------------------------------------------------------------------
+// jormash_rng.sv: seeded random numbers, identical in Icarus and Verilator
+// ------------------------------------------------------------------------
+// xorshift64* streams seeded through splitmix64: the stimulus (stream 0) and the noise
+// (stream 1) of one seed never share samples.
 `timescale 1ns / 1ps
-// jormash_rng: the model's seeded random numbers, written out so that Icarus and Verilator
-// draw the same sequence (xorshift64* for the integers, Box-Muller for the Gaussian).
-//
-// A stream is a 64-bit state. seed_state(seed, stream) gives each stream its own start:
-// splitmix64 of the seed mixed with the stream's number, so the stimulus (stream 0) and the
-// noise (stream 1) of one seed never share samples, and a stream's samples depend only on the
-// seed and on how many were drawn before.
 package jormash_rng;
     localparam longint unsigned GOLDEN = 64'h9E3779B97F4A7C15;
     localparam real TWO_PI = 6.283185307179586;

@@ -1,0 +1,204 @@
+=====================
+jormash design review
+=====================
+
+The plan was reviewed before design by reviewers who had no part in it, and the landed design
+was reviewed twice more: after the first whole circuit, and after the model, the logic and the
+drawn array. Each fault below was shown by a concrete case. The table gives the failing case,
+its severity, the fix (or the reason for none) and the test or run that covers it.
+
+Severity is **high** where a locked row could pass on a broken design or fail a good one,
+**medium** where a figure or budget was wrong without a row changing its verdict, and **low**
+for a document or a lesser figure. "CI" is ``signoff run`` of both configurations inside
+``.ci/run``; its figures are in the README's results table.
+
+Review of the plan
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A tone at exactly 5 kHz is bin 512 of 2^18: stage one's error becomes periodic and its
+       leak falls only on multiples of 5 kHz, none in 100 Hz-2 kHz.
+     - high
+     - Every spectral record uses an odd coherent bin coprime with its length.
+     - ``jormash_meas.tone`` refuses an even or non-coprime bin (``tests/test_tone_estimator.py``);
+       codes 0 and 31 read more than 15 dB above the best code (``tests/test_trim_search.py``).
+   * - R2
+     - Stage one's leakage floor (7.6e-11 V2 in the low band at 60 dB) is 2000 times stage two's
+       shaped noise: the low-band row cannot fail, and the pick scatters.
+     - high
+     - The pick and the pair behind qnoise_excess_db run leak-free and noise-free; the literal
+       pair and the eps1 floor are printed beside them.
+     - ``tests/test_trim_search.py`` (more than 6 dB at +-1 %, under 1 dB at 0.3 LSB, the literal
+       pair blind); bench ``macro`` prints both pairs.
+   * - R3
+     - The 6 dB row needs abs(delta) <= 0.66 %: a pick one code off can miss it.
+     - high
+     - The pick must land on the least-abs(delta) code; more than one code apart is a printed miss.
+     - ``tests/test_trim_search.py`` (true zero 0.3 LSB either side of a code); bench ``macro``
+       prints pick_diff_codes.
+   * - R4
+     - The transistor tone record could run for more than an hour.
+     - medium
+     - The record is sized from the measured rate per cycle and started first.
+     - The README's run table.
+   * - R5
+     - The settling budget assumed one pole; at 65 deg two poles need 7.4 tau.
+     - high
+     - tau <= 15 ns at ss_cold, PM 65-75 deg.
+     - Bench ``settle`` prints settle_ns with OTA2's GBW and phase margin (CI).
+   * - R6
+     - The SC CMFB node and the virtual grounds have no DC path: AC benches read nonsense.
+     - high
+     - 1 GH anchors in the AC decks; figures withheld if the output common mode is 10 mV off.
+     - ``tests/test_ota_loop_meas.py``; benches ``ota1`` and ``ota2`` print out_cm_err_mv (CI).
+
+Second review of the plan
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - OTA2's phase margin was checked only in phi2; in phi1 the feedback factor rises to about
+       0.85 and the load halves, so the margin falls to 34-45 deg.
+     - high
+     - Both loops of each OTA are broken in phi1 and in phi2; the CMFB sense capacitors went to
+       0.4 pF a side.
+     - Rows ota1_pm_phi1, ota1_cm_pm_phi1, ota2_pm_phi1, ota2_cm_pm_phi1 (CI).
+
+Review of the first circuit
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R7
+     - Under a -6 dBFS tone near 5 kHz the low band is nearly blind to delta and its minimum sits
+       near -1 %: the pick lands up to two codes off.
+     - high
+     - The search runs on a seeded white input, uniform in +-0.5 FS; the white pair is a row of
+       the project's own.
+     - ``tests/test_trim_search.py``; row model_low_band_noise_white (CI).
+   * - R8
+     - The dc row missed under mismatch: 2.8 mV of untrimmed offset from an 8 um2 input pair.
+     - high
+     - A 120 um2 input pair; the dc row runs 5 samples at every corner.
+     - Row ota1_offset_sigma (30 draws); dc_accuracy at 3 corners x 5 samples on bench ``macro`` (CI).
+   * - R9
+     - OTA gain was read only at zero swing; it fell to 38 dB at 0.64 V at ff, 1.62 V, 125 C.
+     - high
+     - Gain taken as the smallest over 0 to +-0.65 V; bias leaves the top sources about 0.2 V.
+     - Benches ``ota1``, ``ota2`` (gain at each swing level; ``tests/test_ota_loop_meas.py``).
+   * - R10
+     - The crossing ss, 1.62 V, 125 C was never run; bias devices in triode at ff_hot.
+     - high
+     - The crossing added; every OTA and bias device >= 50 mV above Vdsat.
+     - Rows ota_sat_margin and the crossing rows (CI); ``crossings/README.md``.
+   * - R11
+     - One 1024-sample record, Hann window, bin 3: the SNDR estimate scatters over 20 dB.
+     - high
+     - A weighted tone-and-DC fit and the residual's in-band power, pooled over records at
+       several phases run side by side.
+     - ``tests/test_tone_estimator.py`` (5-95 % scatter on ideal streams of the bench's length).
+   * - R12
+     - Convergence of the whole-circuit runs was shown only at tt.
+     - medium
+     - The decks' tolerances compared with reltol 1e-4 at ss_cold and ff_hot.
+     - ``doc/design-notes.md`` (dc deck and stage bench pairs).
+   * - R13
+     - The trim bench drove stage two from an ideal source.
+     - medium
+     - delta(code) from a run in which stage one's transistors drive stage two.
+     - Bench ``macro``'s stage record (``jormash_meas.blocks.stage_record``).
+   * - R14
+     - Cfix as one plate a side cannot share a centroid; 1 um units would move Cs2 against Cy2
+       and Cd2 by +-14 % between cap corners.
+     - high
+     - Cfix in four 7.58 um plates a side, cross-coupled; delta simulated at both cap corners
+       before drawing.
+     - ``signoff run signoff/trim_array.toml`` (DRC, LVS, array_range; the planted layout fault).
+   * - R15
+     - CI time grows past its aim with 15 dc runs and the trim runs.
+     - medium
+     - One short stage run feeds the model; the model runs 2^18 cycles in seconds; faults aim at
+       short rows; tone records side by side.
+     - The README's run table (core-minutes per bench).
+
+Review of the model, the logic and the drawn array
+==================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - The triangular window turns (1 - z^-1)*y2 into a near-zero term: an ideal model with y2
+       held at +1 reads 0.0002 FS at u = 0.3, so the dc row holds with stage two broken.
+     - high
+     - One bench, ``macro``, per corner and sample: stage record, the model's pick, then the
+       whole circuit at the picked code; stage two's gain is fitted from that run's integrator
+       states and judged as gain_error_trimmed at every corner.
+     - ``tests/test_macro.py`` (an ideal cascade reads its gain; stuck, sign-swapped and
+       half-gain stage two fail); gain_error_trimmed on bench ``macro``, 15 runs (CI).
+   * - R17
+     - The decks clocked the combiner from phi2 inside the macro, a node with no pin; on clk's
+       rising edge y1 and y2 change 5-7 ns after the capturing edge.
+     - high
+     - The logic is clocked from a pin (see the datasheet, section 4); the decks clock the
+       combiner from that pin.
+     - Bench ``ytiming`` (rows ytiming_setup and ytiming_hold at every corner, -40 and 125 C);
+       the flow's slack with input delays from those figures (CI).
+   * - R18
+     - At full scale stage one swings +-0.8 V, but the gain rows stop at +-0.65 V; at ff,
+       1.62 V, 125 C OTA1 reads 53.0 dB there.
+     - high
+     - See the datasheet, section 3: the input range is the range that the gain rows cover.
+     - Benches ``ota1``, ``ota2`` print gain_fs_db at every corner and crossing.
+   * - R19
+     - The headers computed the MIM with a perimeter term; with the kit's dw the step at cap high
+       is 0.654 %, so a neighbour pick can sit 0.98 % from zero.
+     - medium
+     - Headers recomputed with C = Ca*(w + dw)*(l + dw); the bench prints the pick's distance
+       from the least-abs(delta) code.
+     - ``cells/stage2.spice``, ``cells/trim_array.spice`` headers; pick_diff_codes on bench ``macro``.
+   * - R20
+     - With delta on stage two's input path the combined stream carries
+       delta*z^-2*(1 - z^-1)*u; the white pair counted it as noise (about 1.1 dB at 1 %).
+     - medium
+     - The input and its first difference are fitted out of the low band.
+     - ``tests/test_trim_search.py`` (an ideal model at a known delta reads the pure figure).
+   * - R21
+     - Lesser faults: the comparator bench loaded its outputs more lightly than the macro; the
+       model's comparator delay was taken without mismatch; the .noise estimate left out the
+       unselected units and the array's top-plate parasitic; two figures for one offset sigma.
+     - low
+     - The comparator bench carries the macro's switch load; the delay from the sample's own
+       draw; the unselected units and the parasitic counted; one offset figure.
+     - Bench ``comparator_blk`` at the crossings (``crossings/README.md``); bench ``macro``
+       prints the delay and the noise estimate.

@@ -19,7 +19,7 @@ name the run that made them and whether they come from the schematic or transist
   (`set xtrtol=7`) was tried and dropped: the windowed mean at u = 0.3 moved from 0.30005 to
   0.32214 (dc bench, tt, schematic), and a tighter charge tolerance at trtol 7 (chgtol 1e-16)
   gave 0.2712, and Gear integration at trtol 7 gave 0.2302; trtol 7 with reltol 1e-4 gave
-  0.29993 again but took 9.4 minutes (all dc bench, tt, schematic, run by hand). Cause: the
+  0.29993 again but took 9.4 minutes (all dc bench, tt, schematic, decks edited outside the bench). Cause: the
   integrators add up each cycle's charge error, and at trtol 7 with reltol 1e-3 that error is
   about 10 fC a cycle. Fix: the dc and tone decks keep ngspice's trtol 1 with reltol 1e-3
   (1.7 s a cycle at tt), and the tone record is sized from that rate (review R4).
@@ -94,7 +94,7 @@ name the run that made them and whether they come from the schematic or transist
   against 0.5% designed (trim bench), since the 1 um units and the 15 um Cfix move apart with
   dw. The range still spans zero at every crossing.
 
-## The drawn trim array (issue 6, part C)
+## The drawn trim array
 
 - **Cfix as one plate a side could not share a centroid** (design review R14): two single
   plates have no common centre. Fix: Cfix in four equal plates a side and a unit of 1.05 um
@@ -121,9 +121,9 @@ name the run that made them and whether they come from the schematic or transist
   feedback factor by about 1.5%. The driven plates inp and inn see 24 and 19 fF to vssa and 17 fF
   between them (stage one's load only).
 
-## OTA and bias over the swing, the crossings and mismatch (issue 6, part A)
+## OTA and bias over the swing, the crossings and mismatch
 
-Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs of this session
+Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 (`crossings/README.md` has the tables and commands).
 
 - **Gain fell over the output swing** (design review R9: 52.9 dB at ss_cold and 38 dB at ff,
@@ -151,7 +151,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   transient at ss_cold with "timestep too small"**, even with the loop instance parked. Fix: the
   levels are set through the DC values of the series Tian sources, which the park already zeroes.
 
-## Measurement and the simulator (issue 6, part B)
+## Measurement and the simulator
 
 - **A tone-and-DC fit followed by a window read 47 dB on ideal streams whose truth is 73 dB**
   (numpy study of the estimator). Cause: an unweighted fit zeroes the residual's rectangular
@@ -169,7 +169,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   bench at ff_hot read a 1.19 V integrator state on the first-cut OTA, the start-up fault above.
   Kept open in signoff/pending (convergence).
 
-## Lead's integration (issue 6)
+## Integration of the whole circuit
 
 - **The trim bench failed at every run of the first clean-clone CI** with "the record does not
   excite every coefficient". Cause: stage two was fitted segment by segment, ten cycles a code;
@@ -192,9 +192,9 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   (the same deck with `.option reltol=1e-4`, 55 min); analog power 0.34306 / 0.34304 mW and
   0.46991 / 0.46980 mW. The decks keep their tolerances.
 
-## Issue 7: model, trim search, logic and flow
+## Model, trim search, logic and flow
 
-### Logic and flow (part C)
+### Logic and flow
 - **The stock flow stopped in CTS hold repair** with RSZ-0060 (maximum buffer count reached,
   283 hold buffers inserted). Cause: the SDC's 0.5 ns clock uncertainty applied to hold checks
   as well, and with HOLD_SLACK_MARGIN 0.2 every register-to-register path needed 0.7 ns of hold.
@@ -206,7 +206,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   extraction at both corners; the kit's slowest sky130_fd_sc_hd Liberty is 100 C at 1.60 V (no
   125 C view); the reset test runs on the RTL, not on the gate-level netlist.
 
-### Trim search and its estimators (part B)
+### Trim search and its estimators
 - **A white input swamped the low band.** The search's input is 2e9 times above the
   quantisation noise it looks for in 100 Hz-2 kHz; a time-domain fit of the input left its gain
   wrong by about 1% and some 2e5 times the noise behind. Fix: a least-squares fit of the input
@@ -224,7 +224,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   gain-error row are what test the pick. Codes 0 and 31 read 24-27 dB above the picked code
   under the white stimulus (trim bench, tt, ss_cold, ff_hot).
 - **The second transistor run at the pick fitted alone could be singular** (one segment of ten
-  cycles, as in issue 6). It runs 20 measured cycles and is fitted jointly with the first run's
+  cycles). It runs 20 measured cycles and is fitted jointly with the first run's
   six segments, beta, gamma, eps2 and off2 shared. At tt, ss_cold and ff_hot it agrees with the
   superposed delta within 0.008% (+0.0122 / -0.0180 / -0.2574 % against +0.0115 / -0.0259 /
   -0.2581 %; trim bench, `signoff sim`, build/B, nominal).
@@ -233,7 +233,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   model's delay now comes from the comparator block run with mismatch off (its delay, not its
   offset, is what the model takes; stage one's offset comes from the stage record).
 
-### The model and its parameters (part A)
+### The model and its parameters
 - **The comparator delay run failed under mismatch.** At a mismatch sample the block deck's
   +-1 mV decisions lie inside the comparator's own offset: at tt sample 1 it decided one input
   wrongly (correct = 0) and read 1563 ns, and both samples of the first mismatch run failed.
@@ -242,7 +242,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs o
   offset comes from the stage record of the same sample).
 - **Verilator drew no noise.** With a package task that took the random state as an inout,
   the Verilator build's noise stream never left its seed while Icarus's did. Fix: the random
-  helpers are plain functions of values (model/jormash_rng.sv); Icarus and Verilator now give
+  functions are plain functions of values (model/jormash_rng.sv); Icarus and Verilator now give
   identical streams with noise on.
 - **The model was never reset.** A start value of 0 is no event, so the reset branch never ran
   and the start states and the noise seed were not applied; the comparison with a transistor
