@@ -35,7 +35,8 @@ measure-tests:
 # first, since it is short, then the macro's. Both run even if the first fails; make fails at the end.
 signoff: rtl layout
 	status=0; signoff run signoff/trim_array.toml || status=1; \
-	signoff run $(CONFIG) || status=1; exit $$status
+	signoff run $(CONFIG) || status=1; \
+	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/jormash || status=1; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
