@@ -1,13 +1,11 @@
-* comparator: StrongARM latch and NAND SR latch, q = 1 when inp > inn.
-* clk low: reset; the latch's outputs (om, on) and the input pair's drains
-* (dp, dn) precharge to vdda, so the SR latch sees 1/1 and holds q/qb.
-* clk rising: decision; the side whose input is higher pulls its output low.
-* The SR latch's two nodes drive q and qb through inverters sized for the
-* load (~10 fF logic input, up to 4 tgate gate pairs, a complement inverter).
-* Inputs: OTA outputs at vcm 0.8 V; a small lvt input pair keeps the kickback
-* and input capacitance low and keeps overdrive at 1.62 V, -40 C.
-* Start: the SR latch is sized asymmetric (q side pull-down stronger) so that a
-* supply ramp leaves q = 0, qb = 1 before the first decision.
+* ---------------------------------------------------------------------------
+* comparator.spice: StrongARM comparator with NAND SR latch
+* ---------------------------------------------------------------------------
+* q = 1 when inp > inn at clk's rising edge; clk low resets the StrongARM core, and the
+* SR latch holds q and qb through it.
+* Start: a supply ramp with clk low leaves q = 0, qb = 1. MOS capacitors hold qi to vssa
+* and qbi to vdda while the supply ramps, because the sizing asymmetry alone lost to the
+* macro's heavier load on q (a 10 fF logic input) at ff, 125 C.
 .subckt comparator inp inn clk q qb vdda vssa
 * ---- StrongARM core
 XMT  t clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch: low drop at 1.62 V so the pair keeps its Vgs
@@ -48,4 +46,7 @@ XQP q qbi vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 XQN q qbi vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ q driver pull-down, half the pfet for balanced edges
 XRP qb qi vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ qb driver pull-up, same as q
 XRN qb qi vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ qb driver pull-down, same as q
+* ---- start-up preset
+XKP vdda qbi vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ couples qbi up with the ramp; holds q = 0 against 60 fF more on q than on qb at ff_hot
+XKN vssa qi vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds qi at vssa during the ramp; pairs with XKP
 .ends comparator

@@ -1,4 +1,7 @@
 jormash block bench: comparator decision time, polarity, start state, kickback, power
+* ---------------------------------------------------------------------------
+* comparator.sp: comparator decision time, kickback and power
+* ---------------------------------------------------------------------------
 * Supply ramps 0 -> vdd in 100 ns with clk low (reset), so the SR latch starts
 * from its designed state (q = 0). clk: 2.56 MHz, 50% duty, 1 ns edges, 50 ohm.
 * Inputs: vcm 0.8 V +- vd/2, each from a source with 2 kohm and 0.5 pF at the pin
@@ -7,9 +10,13 @@ jormash block bench: comparator decision time, polarity, start state, kickback, 
 * decisions, the sign alternating so every decision flips the outputs:
 * +1 mV, -1 mV, +1.3 V, -1 mV, +1 mV, -1.3 V, +1 mV, -1 mV (the small ones after a
 * full-scale one show the latch keeps no memory of it).
-* Loads on q and qb: 10 fF (logic input), 4 tgate gate pairs (en on q, enb on qb),
-* and an inverter (the complement path).
-.param T=390.625n tr1=300n
+* Loads on q and qb as y1 and y1b in the macro: the four reference selector pairs of
+* stage one's and stage two's DACs (four n and four p switch gates on each output, the
+* channels between a DAC node and vrefp or vrefn), the routing between the stages, and
+* the logic input on q.
+* vos shifts every decision's input by a fixed voltage: the model's comparator delay sets it
+* to a mismatch sample's own offset, so that the +-1 mV decisions keep their overdrive.
+.param T=390.625n tr1=300n vos=0
 Vdd vdda 0 PWL(0 0 100n {vdd})
 Vss vssa 0 0
 Vclk clks 0 PULSE(0 {vdd} {tr1-0.5n} 1n 1n {T/2-1n} {T})
@@ -25,23 +32,36 @@ Vdp dp 0 PWL(0 0
 + {tr1+6*T-100n} -0.65 {tr1+6*T-99n} 0.5m
 + {tr1+7*T-100n} 0.5m {tr1+7*T-99n} -0.5m)
 Vcm cm 0 0.8
-Ep sp cm dp 0 1
-En sn cm dp 0 -1
+Vos dpo dp {vos/2}
+Ep sp cm dpo 0 1
+En sn cm dpo 0 -1
 Rip sp inp 2k
 Rin sn inn 2k
 Cip inp 0 0.5p
 Cin inn 0 0.5p
 Xdut inp inn clk q qb vdda vssa comparator
-* loads
-Cq q 0 10f
-Cqb qb 0 10f
-Xl1 mid mid q qb vdda vssa tgate
-Xl2 mid mid q qb vdda vssa tgate
-Xl3 mid mid q qb vdda vssa tgate
-Xl4 mid mid q qb vdda vssa tgate
-Vmid mid 0 0.8
-XIP yb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN yb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- loads: y1's DAC selectors and wiring
+Vrp vrefp_s 0 1.2
+Rrp vrefp_s vrefp 100
+Crp vrefp 0 100p
+Vrn vrefn_s 0 0.4
+Rrn vrefn_s vrefn 100
+Crn vrefn 0 100p
+Xs1p5 d1p vrefp q qb vdda vssa tgate  $ stage one, p side: vrefp when q = 1
+Xs1p6 d1p vrefn qb q vdda vssa tgate  $ stage one, p side: vrefn when q = 0
+Xs1n5 d1n vrefn q qb vdda vssa tgate  $ stage one, n side
+Xs1n6 d1n vrefp qb q vdda vssa tgate
+Xsyp3 dyp vrefp q qb vdda vssa tgate  $ stage two's Cy2, p side
+Xsyp4 dyp vrefn qb q vdda vssa tgate
+Xsyn3 dyn vrefn q qb vdda vssa tgate  $ stage two's Cy2, n side
+Xsyn4 dyn vrefp qb q vdda vssa tgate
+Cd1p d1p 0 3f                         $ DAC nodes: routing, as in the stages
+Cd1n d1n 0 3f
+Cdyp dyp 0 3f
+Cdyn dyn 0 3f
+Cwq q 0 16f                           $ 200 um from stage one to stage two, 0.08 fF/um
+Cwqb qb 0 16f
+Cq q 0 10f                            $ logic input
 .control
 set num_threads=1
 save clk q qb inp inn sp sn vdda i(vdd)
