@@ -1,4 +1,7 @@
-* stage1: jormash stage one, a first-order fully differential switched-capacitor integrator
+* ---------------------------------------------------------------------------
+* stage1.spice: stage one integrator, its DAC and comparator
+* ---------------------------------------------------------------------------
+* Stage one, a first-order fully differential switched-capacitor integrator
 * with bottom-plate sampling, one capacitor for input and DAC, and its comparator.
 * A level (not a leaf): decks .include it; it holds the integrator capacitors, the switch
 * instances and the estimated wire loads, and instantiates the leaves ota, comparator, tgate.
@@ -15,9 +18,10 @@
 * charge Cs1*(vinp - vdacp) moves onto Cf1p and v1p rises by a1*(vinp - vdacp); with the n
 * side mirrored, v1 rises by a1*(u - y1)*Vref.
 *
-* a1 = Cs1/Cf1 = 2 units / 4 units = 0.5, one unit geometry (cap_mim_m3_1 11.03 x 11.03 um,
-* 2.0 fF/um2 * 11.18^2 = 0.250 pF typical), so dw moves Cs1 and Cf1 alike and a1 holds at
-* every cap corner. Cs1 = 0.5 pF per side meets the kT/C budget (>= 0.25 pF keeps 68 dB).
+* a1 = Cs1/Cf1 = 2 units / 4 units = 0.5, one unit geometry (cap_mim_m3_1 11.03 x 11.03 um;
+* the kit's model, Ca*(w + dw)*(l + dw): 2.0 fF/um2 * 11.18^2 = 0.250 pF typical, 0.284 pF at
+* cap high, 0.219 pF at cap low), so dw moves Cs1 and Cf1 alike and a1 holds at every cap
+* corner. Cs1 = 0.5 pF per side meets the kT/C budget (>= 0.25 pF keeps 68 dB).
 * Capacitor pins: c0 = top plate (toward the virtual ground), c1 = bottom plate (metal 3,
 * driven side). Cf1's bottom plate faces the OTA output.
 *

@@ -1,4 +1,7 @@
-* stage2: jormash stage two, a first-order fully differential switched-capacitor integrator
+* ---------------------------------------------------------------------------
+* stage2.spice: stage two integrator, its DACs and comparator
+* ---------------------------------------------------------------------------
+* Stage two, a first-order fully differential switched-capacitor integrator
 * that samples stage one's output and subtracts stage one's DAC level, with its own DAC and
 * comparator. A level (not a leaf): decks .include it; it holds the integrator capacitors, the
 * switch instances and the estimated wire loads, and instantiates the leaves trim_array,
@@ -6,7 +9,7 @@
 *
 * Per cycle, v2 = v2p - v2n, y = +1 for a high bit, -1 for a low one:
 *   v2[n+1] = v2[n] + alpha*v1[n] - beta*y1[n]*Vref - gamma*y2[n]*Vref
-* alpha = Cs2/Cf2 = 529 fF / 662 fF = 0.8 at mid trim code 16, beta = Cy2/Cf2 = 0.4 = a1*alpha,
+* alpha = Cs2/Cf2 = 529 fF / 661 fF = 0.8 at mid trim code 16, beta = Cy2/Cf2 = 0.4 = a1*alpha,
 * gamma = Cd2/Cf2 = 0.4; so stage two integrates -alpha*a1*q1*Vref - gamma*y2*Vref.
 *   phi1: Cs2 (the array) bottom plates to v1p/v1n (phi1d) while OTA1 holds v1; Cy2 and Cd2
 *         bottom plates to vcm (phi1d); all top plates to vcm (phi1). CMP2 decides on v2 at
@@ -19,11 +22,11 @@
 * with the n side mirrored, v2 moves by alpha*v1 - beta*y1*Vref - gamma*y2*Vref.
 *
 * Capacitors (the kit's model, typical; trim_array's header gives it): Cf2 = one 18.03 x 18.03 um
-* instance, 662 fF; Cy2 = Cd2 = one 11.35 x 11.35 um instance each, 265 fF. Cs2 = the array:
+* instance, 661 fF; Cy2 = Cd2 = one 11.35 x 11.35 um instance each, 265 fF. Cs2 = the array:
 * four 7.58 um Cfix plates and 16 units of 1.05 um at code 16, 529 fF extracted. Cf2, Cy2 and Cd2 are
-* single plates, not arrays of the array's unit: the edge term does not scale alike on a 1 um
-* and an 11-18 um plate, so Cs2/Cd2, and hence delta, moves +1.2% and -2.0% between the cap
-* corners (model); the trim range (about -8.7% to +8.2% typical) absorbs it.
+* single plates, not arrays of the array's unit: dw does not scale alike on a 1 um and an
+* 11-18 um plate, so Cs2/Cd2, and hence delta, moves +2.0% at cap high and -2.0% at cap low
+* (model; +1.9% and -1.8% measured); the trim range (about -8.7% to +8.2% typical) absorbs it.
 * Pins: c0 = top plate (toward the virtual ground), c1 = bottom plate (metal 3, driven side).
 *
 * Estimated wire loads (plain capacitors to vssa; they go when the drawn block's extraction
@@ -45,7 +48,7 @@
 .subckt stage2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vbn vbp vcasn vcasp vdda vssa
 
 * ---- Cs2, both sides: Cfix + 5-bit trim array (one instance)
-XARR a2p a2n t2p t2n vcm t0 t1 t2 t3 t4 vdda vssa trim_array $ Cs2 = 529 fF at code 16 (Cfix 483 fF + 16 units): alpha = 0.8
+XARR a2p a2n t2p t2n vcm t0 t1 t2 t3 t4 vdda vssa trim_array $ Cs2 = 529 fF at code 16 (Cfix 478 fF, 16 units 46 fF, the drawing's 5 fF): alpha = 0.8
 * top plates of Cs2, Cy2 and Cd2 share one node per side (t2p, t2n) and one pair of switches:
 * all three go to vcm in phi1 and to the virtual ground in phi2, so fewer switches inject charge
 XS2AP1 v1p a2p phi1d phi1db vdda vssa tgate $ phi1d: array p samples v1p (OTA1 holds it in phi1)
@@ -82,8 +85,8 @@ XSDN3 ddn vrefn y2 y2b vdda vssa tgate $ vrefn when y2 = 1
 XSDN4 ddn vrefp y2b y2 vdda vssa tgate $ vrefp when y2 = 0
 
 * ---- Cf2: one plate per side, top plate on the virtual ground, bottom plate on the output
-XCF2P x2n v2p sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03 $ Cf2p 662 fF: alpha = 0.8 at code 16
-XCF2N x2p v2n sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03 $ Cf2n 662 fF
+XCF2P x2n v2p sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03 $ Cf2p 661 fF: alpha = 0.8 at code 16
+XCF2N x2p v2n sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03 $ Cf2n 661 fF
 
 * ---- OTA2 and CMP2
 XOTA2 x2p x2n v2p v2n vcm vbn vbp vcasn vcasp phi1 phi1b phi2 phi2b vdda vssa ota $ same OTA as stage one; Cf2p closes inn to outp

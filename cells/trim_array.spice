@@ -1,31 +1,38 @@
-* trim_array: stage two's input capacitor Cs2 for both sides, a fixed part plus a 5-bit
-* binary array of cap_mim_m3_1 units, with its static switches and code inverters.
-* Cs2 = Cfix + sum(t_k * 2^k * u2). Drawn by layout/trim_array.py, which follows this file.
+* ---------------------------------------------------------------------------
+* trim_array.spice: stage two's trimmed input capacitor, both sides
+* ---------------------------------------------------------------------------
+* Cs2 = Cfix + sum(t_k * 2^k * u2), a fixed part plus a 5-bit binary array of cap_mim_m3_1
+* units, with its static switches and code inverters. Drawn by layout/trim_array.py, which
+* follows this file.
 *   inp, inn : driven (bottom-plate, metal 3) sides, p and n
 *   tp, tn   : top plates, toward the OTA's virtual ground
 *   vcm      : where an unselected unit's bottom plate sits (never floating)
 *   t0..t4   : static trim code, t4 the MSB; code 0..31, delta rises with the code, 16 untrimmed
-* Capacitance: the kit's model, C = Ca*(w+dw)*(l+dw) + 2*Cp*((w+dw) + (l+dw)), typical
-* Ca = 2.0 fF/um2, Cp = 0.19 fF/um, dw = -0.025 um (cap high 2.231, 0.35, -0.071 um;
-* cap low 1.778, 0.03, +0.021 um):
-*   u2 = 1.05 x 1.05 um: 2.880 fF typical (3.512 cap high, 2.166 cap low).
-*   Cfix = four plates of 7.58 x 7.58 um a side, 119.90 fF each: 479.6 fF.
-*   Cs2 at code 16 = Cfix + 16 u2 = 525.7 fF here; the drawing adds about 4 fF between the
-*   top plates and their own bottom-plate routing, so that the extracted Cs2(16) is 530 fF:
-*   alpha = Cs2/Cf2 = 0.80 with Cf2 = 662 fF (array bench, tt, extracted; design notes).
-*   LSB = u2/Cs2(16): 0.548% typical, 0.584% cap high, 0.482% cap low; range to code 31,
-*   15 LSB: 8.2%, 8.8%, 7.2% (the locked array_range asks 6%); a little more extracted.
+* Capacitance: the kit's model, C = Ca*(w + dw)*(l + dw), no perimeter term:
+*               Ca (fF/um2)   dw (um)
+*   typical   2.00          0.150
+*   cap high  2.23          0.245
+*   cap low   1.78          0.055
+*   u2 = 1.05 x 1.05 um: 2.880 fF typical (3.740 cap high, 2.173 cap low).
+*   Cfix = four plates of 7.58 x 7.58 um a side, 119.5 fF each: 478.0 fF.
+*   Cs2 at code 16 = Cfix + 16 u2 = 524.1 fF here; the drawing adds about 5 fF between the
+*   top plates and their own bottom-plate routing, so that the extracted Cs2(16) is 529 fF:
+*   alpha = Cs2/Cf2 = 0.80 with Cf2 = 661 fF (array bench, tt, extracted; design notes).
+*   LSB of delta = u2/(2*Cd2): 0.544% typical, 0.624% cap high, 0.469% cap low; the extraction
+*   adds each unit's routing, and the trim bench measures 0.654% at ss_cold. Range to code 31,
+*   15 LSB: 8.2%, 9.4%, 7.0% (the locked array_range asks 6%); a little more extracted.
 * Why these sizes (design review R14):
 * - Cfix is four equal plates a side, not one, so that the p and n sides and every bit share
 *   one centroid in the drawing (one plate a side has no common centre with the other side).
-*   Not 1 um units: Cs2 would follow the units' edge term while Cy2 and Cd2 (one 11.35 um
-*   plate each) do not, moving Cs2/Cd2 about +-14% between the cap corners.
-* - Four 7.58 um plates and 16 units still carry more edge per area than Cd2: Cs2/Cd2 moves
-*   +1.2% at cap high and -2.0% at cap low against typical (the model above). The trim range
-*   absorbs it; delta at codes 0, 16, 31 was simulated at ss_cold and ff_hot (design notes).
-* - The unit is 1.05 um, not 1 um: with 1 um the range to code 31 at cap low was 15 x 0.436%
-*   = 6.5% against the locked 6%; 1.05 um gives 7.2% there, and its LSB stays <= 0.58% at
-*   cap high, so that the best code is within 0.3% of delta = 0.
+*   Not 1 um units: Cs2 would follow the units' dw while Cy2 and Cd2 (one 11.35 um plate
+*   each) hardly do, moving Cs2/Cd2 by +15.3% at cap high and -14.4% at cap low.
+* - Four 7.58 um plates and 16 units still carry more dw per area than Cd2: Cs2/Cd2, and so
+*   delta, moves +2.0% at cap high and -2.0% at cap low against typical (the model above;
+*   +1.9% and -1.8% measured). The trim range absorbs it; delta at codes 0, 16, 31 was
+*   simulated at ss_cold and ff_hot (design notes).
+* - The unit is 1.05 um, not 1 um: with 1 um the range to code 31 at cap low is 15 x 0.43%
+*   = 6.4% against the locked 6%; 1.05 um gives 7.0% there. At cap high its LSB is 0.654%
+*   (measured), so the best code lies within 0.33% of delta = 0 and its neighbours within 0.98%.
 * Each unit and each plate is its own instance (own mismatch draw); no m or mult.
 * Each bit's bottom plates go to inp/inn through a tgate_trim when the bit is 1, and to vcm
 * through another when it is 0. Only the bit nodes' own switch resistance (<= 1 kohm at
@@ -35,7 +42,7 @@
 .subckt trim_array inp inn tp tn vcm t0 t1 t2 t3 t4 vdda vssa
 
 * fixed part: four plates a side (c0 = top plate, c1 = bottom plate, metal 3)
-XCFP0 tp inp sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ Cfix p plate 1 of 4: 119.9 fF; four make 479.6 fF, with 16 u2 and the drawing's 4 fF alpha = 0.8
+XCFP0 tp inp sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ Cfix p plate 1 of 4: 119.5 fF; four make 478.0 fF, with 16 u2 and the drawing's 5 fF alpha = 0.8
 XCFP1 tp inp sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ Cfix p plate 2 of 4
 XCFP2 tp inp sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ Cfix p plate 3 of 4
 XCFP3 tp inp sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ Cfix p plate 4 of 4
@@ -57,7 +64,7 @@ XMIN4 t4b t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0
 XMIP4 t4b t4 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
 
 * bit 0: 1 unit a side (2.88 fF typical)
-XCB0P0 tp b0p sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 $ unit u2 = 2.88 fF: 0.544% of Cs2 at mid code (header)
+XCB0P0 tp b0p sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 $ unit u2 = 2.88 fF: 0.550% of Cs2 at mid code, 0.544% of delta
 XSB0P1 inp b0p t0 t0b vdda vssa tgate_trim $ bit = 1: units in Cs2, bottom plates driven from inp
 XSB0P0 vcm b0p t0b t0 vdda vssa tgate_trim $ bit = 0: bottom plates held at vcm, no charge moved
 XCB0N0 tn b0n sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 $ unit u2, n side
