@@ -1,35 +1,26 @@
-"""The trim search's figures (architecture, "Model and trim"): low-band noise, the pick, SNDR.
-
-Streams are in full-scale units: y1 and y2 are +-1 (Vref), the combined stream
-y[n] = y1[n-1] + (y2[n] - y2[n-1]) takes -3, -1, 1, 3, and a power in these units times
-Vref**2 is V2 differential (the architecture's budget table).
-
-Low-band noise (100 Hz to 2 kHz): a record of N = 2**18 samples, periodic 4-term
-Blackman-Harris window w; the band's bins k1 = ceil(100 Hz*N/fs) to k2 = floor(2 kHz*N/fs)
-(11 to 204 at 2**18), each counted twice (both signs of frequency), over N*sum(w**2), so
-that white noise of variance s2 reads s2*2*(k2 - k1 + 1)/N. The periodic window is four
-cosines: the DFT of a windowed record at bin k holds only the record's bins k-3 to k+3, so DC
-and a coherent tone at bin 511 put nothing in the band and need no fit. A white input does
-lie in the band, 2e9 times stronger than the noise that the search looks for: it is removed
-by a least-squares fit over the band's bins of the windowed stream against the windowed
-input, delayed as the stream carries it (inputs=...). The fit takes one real value of the
-band's 2*(k2 - k1 + 1), which lowers every figure alike by about 0.3%; it cancels in every
-ratio that the bench prints. A fit in the time domain would not do: the stream's full-band
-noise (variance about 2) would set the input's gain to about 1% and leave some 2e5 times
-the noise.
-
-SNDR (20 kHz band, odd coherent bin 127 of 2**16) is jormash_meas.tone's estimator.
-
-Records of the model (jormash_meas.model, class Records): each keeps the last `length`
-samples of the combined stream. A white record runs 64 cycles more and keeps their end; a tone
-record runs twice its length with twice the bin (the model's tone is coherent over the cycles
-it runs), so that the kept record holds the tone on its own odd bin. The model's combined
-stream y[m] = y1[m] + (y2[m+1] - y2[m]) carries the input as a1u/a1y*u[m-1] (stage one's bit
-y1[n] carries u[n-1]). The white input is not returned by the model: white_input() draws the
-same samples from the model's generator (model/jormash_rng.sv, stream 0 of the seed), and a
-record whose low band stays above NOT_REMOVED after the fit (an input not removed reads 1e-4)
-fails.
-"""
+# ---------------------------------------------------------------------------
+# trimsearch.py: low-band noise, trim pick and SNDR of the model
+# ---------------------------------------------------------------------------
+# Streams are in full-scale units: y1 and y2 are +-1 (Vref), the combined stream
+# y[n] = y1[n-1] + (y2[n] - y2[n-1]) takes -3, -1, 1, 3, and a power in these units times
+# Vref**2 is V2 differential.
+#
+# Low band, 100 Hz to 2 kHz: bins k1 = ceil(100 Hz*N/fs) to k2 = floor(2 kHz*N/fs) of a periodic
+# 4-term Blackman-Harris window, each counted twice, over N*sum(w**2), so that white noise of
+# variance s2 reads s2*2*(k2 - k1 + 1)/N. The window's DFT at bin k holds only bins k-3 to k+3,
+# so DC and a coherent tone at bin 511 put nothing in the band.
+#
+# A white input does lie in the band, about 2e9 times stronger than the noise sought. It is
+# removed by a least-squares fit, over the band's bins, of the windowed stream against the
+# windowed input and its first difference. The difference is needed because a gain error delta
+# on stage two's input path leaves delta*(u[m-1] - u[m-2]) in the model's stream beside u[m-1];
+# left in, it reads as noise (about 1 dB at delta = 1%). Each fitted column takes one real
+# value of the band's 2*(k2 - k1 + 1), lowering every figure alike by about 0.3%, which cancels
+# in every ratio printed. A time-domain fit would not do: the stream's full-band noise
+# (variance about 2) would set the input's gain to about 1% and leave some 2e5 times the noise.
+#
+# The model's white input is drawn here as model/jormash_rng.sv draws it (stream 0 of the seed);
+# a record whose low band stays above NOT_REMOVED after the fit fails.
 
 import math
 
@@ -42,9 +33,9 @@ FS = 2.56e6
 OSR = 64
 LOW_BAND_HZ = (100.0, 2000.0)
 SEARCH_CYCLES = 2**18          # the search's record, and the low-band pairs'
-WHITE_AMPLITUDE = 0.5          # the search's stimulus: uniform in +-0.5 FS (review R7)
+WHITE_AMPLITUDE = 0.5          # the search's stimulus: uniform in +-0.5 FS
 TONE_AMPLITUDE = 0.5           # -6 dBFS
-LOW_BAND_TONE_BIN = 511        # of 2**18: 4990.2 Hz (review R1)
+LOW_BAND_TONE_BIN = 511        # of 2**18: 4990.2 Hz, odd so that stage one's error is not periodic
 SNDR_CYCLES, SNDR_BIN = 2**16, 127   # 4960.9 Hz
 INPUT_DELAY = 1                # the input's delay in the model's combined stream (above)
 WHITE_SETTLE = 64              # cycles run before a white record
@@ -201,13 +192,21 @@ class Records:
         y1, y2 = streams(*self.model.run(params, cycles=cycles, name=name, **run), cycles)
         return combine(y1, y2, sign), y1[:-1]
 
-    def white_aligned(self):
-        """The white input as the kept record carries it (computed once)."""
+    def _drawn(self):
+        """The white input as drawn, WHITE_SETTLE cycles longer than the record (drawn once)."""
         if self._white is None:
-            cycles = self.length + WHITE_SETTLE
-            u = white_input(cycles, WHITE_AMPLITUDE, self.seed)
-            self._white = delayed(u, INPUT_DELAY, cycles - 1)[-self.length:]
+            self._white = white_input(self.length + WHITE_SETTLE, WHITE_AMPLITUDE, self.seed)
         return self._white
+
+    def white_aligned(self):
+        """The white input as the kept record carries it, u[m-1]."""
+        u = self._drawn()
+        return delayed(u, INPUT_DELAY, len(u) - 1)[-self.length:]
+
+    def white_difference(self):
+        """The aligned white input's first difference, u[m-1] - u[m-2]."""
+        u = self._drawn()
+        return self.white_aligned() - delayed(u, INPUT_DELAY + 1, len(u) - 1)[-self.length:]
 
     def white(self, params, name, *, leak=False, noise=False, sign=+1):
         """The combined stream's last `length` samples under the white stimulus."""
@@ -216,9 +215,10 @@ class Records:
         return y[-self.length:]
 
     def low_band_white(self, params, name, *, leak=False, noise=False, sign=+1):
-        """Low-band power of the combined stream under the white stimulus, the input removed."""
+        """Low-band power of the combined stream under the white stimulus, the input and its
+        first difference removed."""
         y = self.white(params, name, leak=leak, noise=noise, sign=sign)
-        power = low_band_power(y, [self.white_aligned()])
+        power = low_band_power(y, [self.white_aligned(), self.white_difference()])
         if not power < NOT_REMOVED:
             raise MeasurementError(f"model run {name}: low band {power:.3g} FS**2 after the input's fit: "
                                    "the input was not the model's (generator or alignment)")

@@ -102,7 +102,7 @@ def test_the_model_s_white_input_is_drawn_alike_and_removed(records):
     other = trimsearch.Records(records.model, SEED + 1).white_aligned()
     assert trimsearch.low_band_power(y, [other]) > 1e6 * power
     wrong = trimsearch.Records(records.model, SEED)
-    wrong._white = other
+    wrong._white = trimsearch.Records(records.model, SEED + 1)._drawn()
     with pytest.raises(MeasurementError):
         wrong.low_band_white(ideal_params(), "white_wrong")
 
@@ -124,6 +124,29 @@ def test_twice_the_noise_reads_3_db_in_the_low_band_and_in_sndr(records):
     print(f"ideal model SNDR {quiet:.2f} dB, twice the noise {loud:.2f} dB")
     assert 71.5 < quiet < 75.0
     assert quiet - loud == pytest.approx(10 * math.log10(2), abs=0.05)
+
+
+def test_a_known_delta_reads_the_pure_quantisation_figure(records):
+    # R20: a gain error delta on stage two's input path leaves delta*(u[m-1] - u[m-2]) in the
+    # ideal model's stream beside u[m-1]. Subtracting both exactly leaves the quantisation-only
+    # stream; its excess over the delta = 0 record is the pure figure, which the fitted pair must
+    # read within 0.1 dB. A fit of the input alone reads about 1.3 dB above it at +-1%.
+    params = ideal_params()
+    u = records.white_aligned()
+    difference = records.white_difference()
+    zero = records.white(params, "pure_zero")
+    pure_zero = trimsearch.low_band_power(zero - u)
+    fitted_zero = records.low_band_white(params, "pure_zero_fit")
+    for index, delta in enumerate([-0.01, -0.005, 0.005, 0.01]):
+        y = records.white(with_delta(params, delta), f"pure_{index}")
+        pure = trimsearch.excess_db(trimsearch.low_band_power(y - u - delta * difference), pure_zero)
+        fitted = trimsearch.excess_db(records.low_band_white(with_delta(params, delta), f"pure_fit_{index}"),
+                                      fitted_zero)
+        input_only = trimsearch.excess_db(trimsearch.low_band_power(y, [u]), pure_zero)
+        print(f"delta {delta * 100:+.1f}%: pure {pure:+.3f} dB, fitted {fitted:+.3f} dB, input alone {input_only:+.3f} dB")
+        assert fitted == pytest.approx(pure, abs=0.1)
+        if abs(delta) == 0.01:
+            assert input_only > pure + 0.5
 
 
 # ---- the pick (R3) and the codes' spread (R1, R7) -----------------------------------------------
