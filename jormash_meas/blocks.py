@@ -214,7 +214,7 @@ def segments_of(samples, codes, segment_cycles):
     return found
 
 
-# ---- The model's other parameters from block simulations (issue 7, part A) ----------------------
+# ---- the model's other parameters from block simulations ---------------------------------------
 
 FIGURE_LINE = r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$"
 
@@ -252,30 +252,95 @@ def block_deck(env, path, name, mismatch=True):
     return figures(ngspice(folder, text))
 
 
-def comparator_delay_ns(env):
-    """The comparator's slowest small-input decision time (ns), clock edge to output at vdd/2.
+COMPARATOR_BENCH = ROOT / "benches" / "blocks" / "comparator.sp"
+OFFSET_RANGE_V = 0.2     # the offset search's half range: tt samples read -38 to +34 mV
+OFFSET_STEPS = 13        # halvings: 0.05 mV, against the bench's 1 mV of overdrive
 
-    From its block bench (benches/blocks/comparator.sp: +-1 mV differential decisions after
-    full-scale ones, each output loaded as in the macro), run at the corner of env with the
-    kit's mismatch off: under a mismatch sample the bench's 1 mV inputs lie inside the
-    comparator's own offset (tt sample 1 decided one of them wrongly and the bench read
-    1563 ns), and the model has no comparator offset; so the figure is the decision time at
-    1 mV of overdrive on the corner's nominal devices. One figure serves both comparators (the
-    same cell, loads alike). About 12 s of one core.
+# The first decision of the comparator bench, at tr1, sees +1 mV + vos; each run starts again
+# from the supply ramp, so no decision remembers another.
+OFFSET_CONTROL = """\
+.control
+set num_threads=1
+save q vdda
+let low = -{range}
+let high = {range}
+let step = 0
+while step lt {steps}
+  let middle = (low + high)/2
+  alterparam vos = $&middle
+  reset
+  tran 0.05n 345n
+  meas tran supply find v(vdda) at=250n
+  meas tran decided find v(q) at=340n
+  if decided gt supply/2
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let offset_mv = ((low + high)/2 + 1e-3)*1e3
+let low_mv = low*1e3
+let high_mv = high*1e3
+echo "offset_mv = $&offset_mv"
+echo "low_mv = $&low_mv"
+echo "high_mv = $&high_mv"
+.endc
+.end
+"""
+
+
+def comparator_offset_v(env):
+    """The comparator's input-referred offset (V) under the sample's mismatch draw: a bisection
+    on its bench's vos, one short run a step, in one ngspice session (the draw holds across
+    alterparam and reset)."""
+    lines = COMPARATOR_BENCH.read_text().splitlines()
+    body = lines[1:lines.index(".control")]
+    text = "\n".join([lines[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', *body,
+                      OFFSET_CONTROL.format(range=OFFSET_RANGE_V, steps=OFFSET_STEPS)])
+    found = figures(ngspice(Path(env["dir"]) / "comparator_offset", text))
+    if not {"offset_mv", "low_mv", "high_mv"} <= found.keys():
+        raise MeasurementError(f"the comparator's offset search printed {sorted(found)}")
+    edge = 1e3 * OFFSET_RANGE_V * (1 - 2.0**-(OFFSET_STEPS - 1))
+    if abs(found["low_mv"]) >= edge or abs(found["high_mv"]) >= edge:
+        raise MeasurementError(f"the comparator's offset lies outside +-{1e3 * OFFSET_RANGE_V:g} mV")
+    return found["offset_mv"] * 1e-3
+
+
+def comparator_decision(env):
+    """The comparator's slowest small-input decision time (ns), clock edge to output at vdd/2, and
+    its input-referred offset (mV), under the sample's own mismatch draw.
+
+    The bench's +-1 mV decisions are centred on the offset that the same draw gives (its vos):
+    the model has no comparator offset, so the figure is the decision time at 1 mV of overdrive.
+    One figure serves both comparators (the same cell, loads alike).
     """
-    found = block_deck(env, ROOT / "benches" / "blocks" / "comparator.sp", "comparator", mismatch=False)
+    offset = comparator_offset_v(env)
+    text = COMPARATOR_BENCH.read_text()
+    text, count = re.subn(r"(?m)^(\.param .*\bvos=)0\b", rf"\g<1>{offset:.6g}", text)
+    if count != 1:
+        raise MeasurementError(f"{COMPARATOR_BENCH}: no single '.param ... vos=0' to set the offset")
+    deck_path = Path(env["dir"]) / "comparator_centred.sp"
+    deck_path.write_text(text)
+    found = block_deck(env, deck_path, "comparator")
     if found.get("correct") != 1.0:
         raise MeasurementError(f"the comparator block decided wrongly (correct = {found.get('correct')})")
     delay = found.get("decide_ns")
     if delay is None or not 0 < delay < T * 1e9:
         raise MeasurementError(f"the comparator block gave no decision time (decide_ns = {delay})")
-    return delay
+    return delay, offset * 1e3
 
 
-# Capacitors as the kit's typical model gives them (tools-and-traps: cap_mim_m3_1,
-# C = 2.0 fF/um2 * (w + 0.15)*(l + 0.15)); the estimate takes the typical value at every corner.
+def comparator_delay_ns(env):
+    """The comparator's decision time (ns) at 1 mV of overdrive under the sample's mismatch draw."""
+    return comparator_decision(env)[0]
+
+
+# The kit's typical MIM model, C = 2.0 fF/um2 * (w + 0.15)*(l + 0.15) with no perimeter term;
+# the estimate takes the typical value at every corner.
 MIM_FF_PER_UM2, MIM_DW_UM = 2.0, 0.15
 BOLTZMANN = 1.380649e-23
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def mim_ff(w, l):
@@ -300,6 +365,37 @@ def cell_plates(cell, prefix):
 def plates_farad(plates):
     """Total typical capacitance (F) of a list of plates."""
     return sum(mim_ff(w, l) for w, l in plates) * 1e-15
+
+
+def spice_number(word):
+    """A SPICE value (1.28e-14, 12.8f) in SI units."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)[a-zA-Z]*", word)
+    try:
+        return float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
+    except (AttributeError, ValueError):
+        raise MeasurementError(f"{word!r} is not a SPICE value") from None
+
+
+def array_top_parasitic(netlist, selected=("inp", "b4p")):
+    """The trim array's top-plate parasitic on the p side from the netlist that the benches
+    simulate: (F to every other node, F between tp and tn). Capacitors to the selected bottom
+    plates at code 16 (selected) are left out, since they are part of Cs2 as alpha gives it."""
+    text = Path(netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+trim_array\b(.*?)^\.ends", text)
+    if not match:
+        raise MeasurementError(f"{netlist}: no trim_array subcircuit")
+    ground = between = 0.0
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C") or "tp" not in words[1:3]:
+            continue
+        other = words[2] if words[1] == "tp" else words[1]
+        value = spice_number(words[3])
+        if other == "tn":
+            between += value
+        elif other not in selected:
+            ground += value
+    return ground, between
 
 
 NOISE_DECK = """\
@@ -347,36 +443,39 @@ def _side(side, feedback, sampling, out, vg, top, bottom):
 
 
 def integrator_noise(env):
-    """Thermal noise a cycle at each integrator's output (volts rms, differential): an ESTIMATE.
+    """Thermal noise a cycle at each integrator's output (volts rms, differential): an ESTIMATE,
+    kT/C of both phases and the OTA in the integrating phase, added in power.
 
-    Two parts, added in power:
-    - kT/C of both phases: in each phase each side's sampling capacitors (top-plate node C) leave
-      kT*C of charge variance that moves onto Cf: (2 sides x 2 phases) kT*C/Cf**2 at the output.
-      Stage one: C = Cs1; stage two: C = Cs2 + Cy2 + Cd2 (Cs2 at code 16). Typical capacitor
-      values from the cells' geometry (kit's typical MIM model), at the corner's temperature.
-    - the OTA in the integrating phase: .noise of the OTA loaded by its integrator (noiseless
-      switch resistors), at the sampling capacitors' top plates, integrated over 1 kHz-10 GHz;
-      the charge that this voltage leaves on the sampling capacitors when phi2 ends moves onto
-      Cf, so it reaches the output times C/Cf.
+    kT/C: each side's top-plate node (capacitance C) leaves kT*C of charge on Cf in each phase,
+    4*kT*C/Cf**2 at the output for two sides and two phases. The OTA: .noise at the top plates
+    with noiseless switch resistors, integrated over 1 kHz-10 GHz; the charge it leaves on C
+    when phi2 ends reaches the output times C/Cf. Typical capacitor values from the cells'
+    geometry; stage two's top-plate node holds Cs2 at code 16, the unselected units (their
+    bottom plates at vcm), Cy2, Cd2 and the array's extracted top-plate parasitic.
     Returns {"n1_rms", "n2_rms", and the parts}. Two .noise runs of about 2 s each.
     """
-    # One side's plates, as the cells give them: stage one's Cs1 and Cf1; stage two's Cf2, and on
-    # its input Cs2 at mid code (the trim array's Cfix plates and bit 4's 16 units), Cy2 and Cd2.
+    # Plates of one side
     cs1, cf1 = cell_plates("stage1", "XCS1P"), cell_plates("stage1", "XCF1P")
     cf2 = cell_plates("stage2", "XCF2P")
-    in2 = (cell_plates("trim_array", "XCFP") + cell_plates("trim_array", "XCB4P")
-           + cell_plates("stage2", "XCY2P") + cell_plates("stage2", "XCD2P"))
-    # Cs2 in the kT/C term is alpha*Cf2 at code 16 (0.8 Cf2; the array's extraction gives 529 fF,
-    # the plates alone 524 fF without the drawing's wiring).
-    c2 = 0.8 * plates_farad(cf2) + plates_farad(cell_plates("stage2", "XCY2P") + cell_plates("stage2", "XCD2P"))
+    unselected = [plate for bit in range(4) for plate in cell_plates("trim_array", f"XCB{bit}P")]
+    references = cell_plates("stage2", "XCY2P") + cell_plates("stage2", "XCD2P")
+    in2 = cell_plates("trim_array", "XCFP") + cell_plates("trim_array", "XCB4P") + unselected + references
+    ground, between = array_top_parasitic(env["netlist"])
+
+    # Cs2 is alpha*Cf2 at code 16 (the extraction's 529 fF; the plates alone give 524 fF). A
+    # capacitor between tp and tn counts twice in one side's share of the differential node.
+    c2 = 0.8 * plates_farad(cf2) + plates_farad(unselected + references) + ground + 2 * between
+    parasitic = [f"Cpar_p tp 0 {ground:.6g}", f"Cpar_n tn 0 {ground:.6g}", f"Cpar_pn tp tn {between:.6g}"]
     kt = BOLTZMANN * (float(env["temp"]) + 273.15)
-    result = {}
+    result = {"c2_ff": c2 * 1e15, "array_parasitic_ff": (ground + 2 * between) * 1e15,
+              "unselected_ff": plates_farad(unselected) * 1e15}
     stages = {
-        "1": (plates_farad(cs1), plates_farad(cf1), cf1, cs1),
-        "2": (c2, plates_farad(cf2), cf2, in2),
+        "1": (plates_farad(cs1), plates_farad(cf1), cf1, cs1, []),
+        "2": (c2, plates_farad(cf2), cf2, in2, parasitic),
     }
-    for stage, (c, cf, feedback, sampling) in stages.items():
-        network = _side("p", feedback, sampling, "outp", "vgn", "tp", "bsp") + _side("n", feedback, sampling, "outn", "vgp", "tn", "bsn")
+    for stage, (c, cf, feedback, sampling, extra) in stages.items():
+        network = (_side("p", feedback, sampling, "outp", "vgn", "tp", "bsp")
+                   + _side("n", feedback, sampling, "outn", "vgp", "tn", "bsn") + extra)
         deck_text = NOISE_DECK.format(title=f"stage {stage} integrator noise", header=env["header"],
                                       netlist=env["netlist"], network="\n".join(network))
         folder = Path(env["dir"]) / f"noise{stage}"
@@ -398,14 +497,18 @@ def model_blocks(env, noise=True):
     """The model's parameters that block benches give besides the stage record, printed: the
     comparators' delay held against the phase budget, and (noise=True) the .noise estimate.
     Returns (delays, noise or None) for model_parameters."""
-    delay = comparator_delay_ns(env)
+    delay, offset_mv = comparator_decision(env)
     print(f"comparator_delay_ns = {delay:.3f}")
+    print(f"comparator_offset_mv = {offset_mv:.3f}")
     delays = {"t_cmp1_ns": delay, "t_cmp2_ns": delay, "t_budget_ns": PHASE_BUDGET_NS}
     if not noise:
         return delays, None
     found = integrator_noise(env)
     print("# Thermal noise a cycle at each integrator's output: an ESTIMATE from .noise of each OTA")
     print("# loaded by its integrator plus kT/C of both phases (jormash_meas.blocks.integrator_noise).")
+    print(f"noise_estimate_c2_ff = {found['c2_ff']:.1f}")
+    print(f"noise_estimate_array_parasitic_ff = {found['array_parasitic_ff']:.1f}")
+    print(f"noise_estimate_unselected_ff = {found['unselected_ff']:.1f}")
     for stage in ("1", "2"):
         print(f"noise_estimate_n{stage}_uv = {found[f'n{stage}_rms'] * 1e6:.2f}")
         print(f"noise_estimate_ota{stage}_uv = {found[f'ota{stage}_uv']:.2f}")
