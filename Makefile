@@ -78,8 +78,8 @@ crossings: rtl layout
 	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml ota1 ota2 settle startup comparator_blk clkgen_blk \
 	    tgate_blk bias_blk stage_blk --corner $$corner --out build/crossings/$$corner || status=1; \
-	  signoff sim crossings/crossings.toml trim --samples 0 --corner $$corner \
-	    --out build/crossings/trim_$$corner || status=1; \
+	  signoff sim crossings/crossings.toml macro --samples 0 --corner $$corner \
+	    --out build/crossings/macro_$$corner || status=1; \
 	done; exit $$status
 
 clean:

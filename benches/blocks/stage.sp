@@ -1,4 +1,7 @@
 jormash stage_blk: stage one and stage two together, DC input u = 0.3, 16 cycles after start-up
+* ---------------------------------------------------------------------------
+* stage.sp: both stages at a DC input, charge steps checked
+* ---------------------------------------------------------------------------
 * Both integrators with clkgen, bias and the references, everything from a supply ramp.
 * Figures (differential volts are p minus n; samples late in phi1, when OTA1 holds v1[n]):
 *   v1_mv_sN, v2_mv_sN : v1 and v2 at cycles N = 4, 8, 12
@@ -65,9 +68,12 @@ XS2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(y1) v(y2) v(vcm) v(vdda)
-* 4 cycles of ramp and settling (start at 4*tclk), then 16 cycles: samples n = 0..16
-tran 1n 8.2u 0 2n
-let t0 = 4*390.625e-9
+* 10 cycles of ramp and settling (start at 10*tclk), then 16 cycles: samples n = 0..16.
+* At ff, 125 C the supply ramp can leave stage two's state near 1.2 V differential, outside
+* the OTA's swing, for a few cycles; started at 4*tclk, the fit read that recovery as a 48 mV
+* residual at one tolerance and 3 mV at another.
+tran 1n 10.5u 0 2n
+let t0 = 10*390.625e-9
 let n = 0
 let a1sum = 0
 let ysum = 0
