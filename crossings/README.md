@@ -169,5 +169,5 @@ deck's tolerances; the benches that take charge steps for the model run at relto
 | ota1/ota2 gain_db against the 66 dB budget (the row's 60 dB is met) | ff_hot_lowv, ss_hot_lowv | 61.5, 62.4 dB | budget 66 | at 1.62 V, 125 C the outputs' 0.475 V to each rail at +-0.65 V leave the PMOS cascode ~0.2 V of Vsd against a Vdsat of 0.13 V (gm/gds ~13): the top sources keep 0.30 V there (vcasp's diode tracks the cascode's Vth, not the sources' Vdsat) |
 | settle.settle_ns | ff_hot, ff_hot_lowv, ff_hot_caphigh | 1000 (step -0.011 V) | 150 | the step before the final circuit (sinks, tail W=18 L=4): the sinks' gate capacitance on cmc (~1.7 pF against Cc 0.8 pF) let the output common mode run to 1.3 V in the supply ramp and stage two's integrator stayed at +0.72 V; with the sinks at W=9 L=2 (final) ff_hot settles in 53.8 ns |
 | comparator_blk.correct, first comparator cell under the macro's load | ff_hot, ff_hot_lowv, ff_hot_caphigh | 0 (the ramp left q = 1; decide_ns 782) | 1 | the SR latch's sizing asymmetry (XA4 wider than XB4) set its start, and lost at ff, 125 C to the 10 fF more on q than on qb (the old bench had more gate load on qb, so it passed); mended: a pfet MOS capacitor from qbi to vdda and an nfet one from qi to vssa (W=2 L=2 each) hold q = 0 with up to 60 fF more on q at ff_hot; decide_ns at ss_cold went from 2.18 to 3.11 ns; kept as row comparator_start_ff_hot (ff_hot at 1.62 and 1.98 V) |
-| stage_blk.res2_mv, g2_est, measured from cycle 4 | ff_hot, ff_hot_caphigh | 48.1 and 31.2 mV; 0.965 and 0.974 | a few mV; about 1 | the supply ramp left stage two's state at 1.18 V and 1.04 V, outside the OTA's swing, and the fit took its recovery; at reltol 1e-4 the same deck started elsewhere and read 3.1 mV and 0.997; mended in the bench: the fit starts at cycle 10 |
+| stage_blk.res2_mv, g2_est, measured from cycle 4 | ff_hot, ff_hot_caphigh | 48.1 and 31.2 mV; 0.965 and 0.974 | a few mV; about 1 | the supply ramp left stage two's state at 1.18 V and 1.04 V, outside the OTA's swing, and the fit took its recovery; at reltol 1e-4 the same deck started elsewhere and read 3.1 mV and 0.997; mended in the bench: the fit starts at cycle 10 (3.12 mV at ff_hot); kept as row stage_two_step_ff_hot (ff_hot, at most 10 mV) |
 
