@@ -260,3 +260,29 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 - The noise estimate uses the typical MIM capacitance at every corner for kT/C and integrates
   the OTA's .noise from 1 kHz to 10 GHz; the comparator delay is one number (no input-dependent
   metastability). Both are said where the figures are printed.
+
+## Crossings on the final blocks
+
+- **The comparator's first decision went unread at ff, 125 C** once its bench carried the
+  macro's load (y1 and y1b each drive four n and four p switch gates, and q the logic's 10 fF):
+  the supply ramp left q = 1 at ff_hot, ff_hot_lowv and ff_hot_caphigh (comparator bench,
+  schematic). Cause: the latch's start state came from its sizing asymmetry, which lost to the
+  load on q; the earlier bench put more gate load on qb and hid it. Fix: two MOS capacitors
+  (W = 2, L = 2) hold qbi to vdda and qi to vssa during the ramp; q = 0 holds with up to 60 fF
+  more on q. Decision time at ss_cold rose from 2.18 to 3.11 ns against the 20 ns budget. Kept
+  as the row comparator_start_ff_hot at 1.62 and 1.98 V.
+- **The stage bench read a 48 mV residual and g2 = 0.965 at ff_hot**, and 3.1 mV at reltol
+  1e-4, which looked like a tolerance effect. Cause: the supply ramp left v2 near 1.18 V, outside
+  the OTA's swing, and the fit began at cycle 4, inside the recovery. Fix: the fit begins at
+  cycle 10 (3.12 mV); kept as the row stage_two_step_ff_hot.
+- **The white low-band pair overstated the noise** (design review R20): delta*(u[m-1] - u[m-2])
+  stayed in the band, about 1.3 dB at delta = 1 % on the ideal model. Fix: the input and its
+  first difference are both fitted out (jormash_meas.trimsearch); the ideal model at +-0.5 %
+  and +-1 % now reads the pure figure within 0.044 dB (tests/test_trim_search.py).
+- **Tolerance pairs of the stage bench (R12)** at ss_cold and ff_hot, deck tolerances against
+  reltol 1e-4 (stage bench, schematic with the extracted array): a1_est 0.49949 / 0.49948 and
+  0.49951 / 0.49903, g2 1.0006 / 0.9987 and 0.9979 / 0.9983, residual 3.80 / 3.54 and
+  3.12 / 2.64 mV. The fitted steps agree; the point states do not (v2 drifts 21-34 mV apart at
+  ss_cold from a 2 mV start-up difference in v1, and at ff_hot one stage-two decision flips),
+  which is the loop's sensitivity, not a step error. Figures that the rows judge are fitted steps
+  or windowed means.
