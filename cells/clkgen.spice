@@ -1,4 +1,6 @@
-* clkgen: two-phase non-overlapping clock with delayed phases and complements.
+* -------------------------------------------------------------------------
+* clkgen.spice: two-phase non-overlapping clock generator
+* -------------------------------------------------------------------------
 * phi1 high while clk is high (less the gap), phi2 while clk is low. Each phase
 * starts only after the other's delayed phase (phiNd, the loaded output line) has
 * fallen, so gap = d + NOR + early delay, and phiNd never overlaps the next phase.

@@ -1,4 +1,6 @@
-* tgate: transmission gate of the switched-capacitor stages, lvt devices.
+* -------------------------------------------------------------------------
+* tgate.spice: transmission gate of the SC stages
+* -------------------------------------------------------------------------
 * On when en = 1, enb = 0. Sized at ss_cold (1.62 V, -40 C), where mid-supply
 * is the weak point: at 0.8 V the nfet has about 0.1 V of overdrive after body
 * effect and the pfet less. R_on = 1.4 kohm at 0.8 V, 3.0 kohm worst over

@@ -1,4 +1,6 @@
-* tgate_trim: static transmission gate of stage two's trim array (one per unit
+* -------------------------------------------------------------------------
+* tgate_trim.spice: static transmission gate of the trim array
+* -------------------------------------------------------------------------
 * group, in series with the sampling capacitor units). On when en = 1, enb = 0.
 * Static, so its channel charge does not matter; R_on sets it: <= 1 kohm at
 * 0.8 V at ss_cold (1.62 V, -40 C). Two nfet fingers and two pfet fingers as

@@ -1,8 +1,7 @@
-"""The real-number model (model/jormash_model.sv through jormash_meas.model): short runs.
-
-The model is compiled once a session with Verilator (and once with Icarus for the comparison);
-a missing simulator fails these tests, it never skips them.
-"""
+# -------------------------------------------------------------------------
+# test_model.py: real-number model, short runs
+# -------------------------------------------------------------------------
+# A missing simulator fails these tests; it never skips them.
 
 import math
 import sys

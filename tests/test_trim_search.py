@@ -1,13 +1,7 @@
-"""The trim search's estimators and pick (jormash_meas.trimsearch) on known answers and on
-streams of the real-number model (model/*.sv through jormash_meas.model, compiled once for this
-file) at its ideal parameters with a known inter-stage gain error delta.
-
-Design review items: R1 (codes 0 and 31 clearly above the best code), R2 (the leak-free pair
-sees delta, the literal pair with eps1 = 5e-4 is blind), R3 (the pick lands on the code
-nearest delta = 0 with the zero 0.3 LSB to either side), R7 (the pick runs on the white
-stimulus; the tone's low-band figure is printed beside it and not used). LSB: 0.58% of delta
-a code, the drawn array's step at tt.
-"""
+# -------------------------------------------------------------------------
+# test_trim_search.py: trim search estimators and pick on known answers
+# -------------------------------------------------------------------------
+# LSB: 0.58 % of delta a code, the drawn array's step at tt.
 
 import math
 

@@ -1,4 +1,7 @@
 * bias_blk: the bias block from the bench ibias source, loaded by the two OTAs that it feeds
+* -------------------------------------------------------------------------
+* bias.sp: bias block loaded by both OTAs
+* -------------------------------------------------------------------------
 * Operating point at the corner: bias voltages, the bias block's supply current (ibias included),
 * each OTA's supply current, and the headroom of the OTA's mirrors (sink Vds, tail Vds, top-source
 * Vsd). The OTAs sit as in their loops: inputs at DC through 1 GH inductors from their outputs,

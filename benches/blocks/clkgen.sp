@@ -1,4 +1,7 @@
 jormash block bench: clkgen non-overlap gaps, phase widths, delayed-phase delays, power
+* -------------------------------------------------------------------------
+* clkgen.sp: clock generator gaps, widths and delays
+* -------------------------------------------------------------------------
 * Supply ramps 0 -> vdd in 100 ns; clk: 2.56 MHz, 50% duty, 1 ns edges, 50 ohm
 * series. Each of the eight outputs is loaded with 150 fF (the estimated switch
 * gates and wiring of one phase line). Figures at vdd/2 crossings, read in the

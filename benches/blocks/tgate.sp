@@ -1,4 +1,7 @@
 jormash block bench: tgate and tgate_trim on-resistance and trim-switch leakage
+* -------------------------------------------------------------------------
+* tgate.sp: switch on-resistance and trim-switch leakage
+* -------------------------------------------------------------------------
 * R_on = 10 mV / current, the pair's common level swept 0.4..1.2 V (the signal range
 * vcm +- Vref/2); ron at 0.8 V (mid-supply, the weak point at ss_cold) and the worst
 * over the sweep. Leakage: tgate_trim off with 0.8 V across (1.2 V to 0.4 V).
