@@ -2,7 +2,8 @@
 // bits read from a file, and writes every word that dvalid marks.
 //
 // Plusargs: +stream=FILE (one line a cycle: "y1 y2", bits), +cycles=N, +words=FILE.
-// After reset's release and the two edges of the reset synchroniser, cycle n's bits are set
+// The core takes clk's falling edge. After reset's release and the two edges of the reset
+// synchroniser, cycle n's bits are set at clk's rising edge, as the macro changes y1 and y2,
 // half a period before the core's edge n (n = 0 .. N-1) that samples them. A line of the output
 // is "n dout" for each edge n after which dvalid is high, dout as a signed decimal (x if unknown).
 `timescale 1ns / 1ps
@@ -34,11 +35,11 @@ module logic_tb;
             $fatal(1);
         end
         // Reset over three edges, released between two edges; then the synchroniser's two.
-        repeat (3) @(posedge clk);
+        repeat (3) @(negedge clk);
         #(T / 4) rst_n = 1'b1;
-        repeat (2) @(posedge clk);
+        repeat (2) @(negedge clk);
         for (n = 0; n < cycles; n = n + 1) begin
-            @(negedge clk);
+            @(posedge clk);
             got = $fscanf(fin, "%d %d\n", b1, b2);
             if (got != 2) begin
                 $display("logic_tb: %s: line %0d unreadable", stream_file, n + 1);
@@ -46,7 +47,7 @@ module logic_tb;
             end
             y1 = b1[0];
             y2 = b2[0];
-            @(posedge clk);  // core edge n
+            @(negedge clk);  // core edge n
             #(T / 4);
             if (dvalid !== 1'b0) $fwrite(fout, "%0d %0d\n", n, dout);
         end

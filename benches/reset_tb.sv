@@ -3,8 +3,9 @@
 // Icarus starts every register at x. For 3 cycles the clock runs with rst_n high and y1, y2
 // unknown (x), so that x reaches every register; rst_n then falls between edges and stays low
 // for 3 cycles, and rises between two edges; from then on y1 and y2 are seeded pseudo-random
-// bits. trim_in is a fixed code, as the macro's pins tie it. Outputs are read a quarter period
-// after every edge: just before the release (during reset) and for +cycles=N cycles after it.
+// bits, set at clk's rising edge as the macro sets them. trim_in is a fixed code, as the macro's
+// pins tie it. Outputs are read a quarter period after every falling edge (the core's): just
+// before the release (during reset) and for +cycles=N cycles after it.
 // Printed: unknown_during_reset (output bits x or z just before the release) and
 // unknown_outputs (output bits that are x or z at any edge after the release), of the 27
 // output bits dout[20:0], dvalid and trim_out[4:0].
@@ -37,16 +38,16 @@ module reset_tb;
             $display("reset_tb: needs +cycles=");
             $fatal(1);
         end
-        repeat (3) @(posedge clk);
+        repeat (3) @(negedge clk);
         #(T / 4) rst_n = 1'b0;
-        repeat (3) @(posedge clk);
+        repeat (3) @(negedge clk);
         #(T / 4) during = unknown_bits(outs);
         rst_n = 1'b1;
         for (n = 0; n < cycles; n = n + 1) begin
-            @(negedge clk);
+            @(posedge clk);
             y1 = $random(seed);
             y2 = $random(seed);
-            @(posedge clk);
+            @(negedge clk);
             #(T / 4);
             for (int i = 0; i < 27; i = i + 1)
                 if (outs[i] === 1'bx || outs[i] === 1'bz) ever_unknown[i] = 1'b1;

@@ -1,9 +1,9 @@
-# jormash_dig: timing constraints for the stock flow and for flow/run.sh's own timing report.
-#
-# clk is phi2's rising edge at 2.56 MHz. y1 and y2 come from the comparators' SR latches: they
-# change after phi1's rising edge, about half a period (185 ns phi2 plus a 4-12 ns gap) after
-# clk, and are settled 20 ns later at most (the decision-and-latch budget at ss_cold). They
-# hold until the next phi1, half a period after the capturing edge.
+# ---------------------------------------------------------------------------
+# constraint.sdc: timing constraints of jormash_dig
+# ---------------------------------------------------------------------------
+# clk is the macro's clock pin at 2.56 MHz, and every register takes its falling edge. y1 and
+# y2 come from the comparators' latches: they change a few ns after clk's rising edge and hold
+# for the rest of the period.
 current_design jormash_dig
 
 set period 390.625
@@ -13,16 +13,16 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
-# Latest change of y1, y2: 189 ns (phi1's earliest rise, 185 + 4 ns gap) + 20 ns of decision
-# and latch, rounded up to 220 ns. Earliest change after clk: phi1's rise, no sooner than
-# 185 ns; 150 ns keeps a margin for the clock generator's own spread.
-set_input_delay -clock clk -max 220 [get_ports {y1 y2}]
-set_input_delay -clock clk -min 150 [get_ports {y1 y2}]
+# y1 and y2 inputs, referred to the falling edge before each change: half a period plus the
+# change's delay after clk rises, 9.5 to 22.7 ns over the corners at -40 and 125 C (bench
+# ytiming), widened by that bench's 25 ns margin for clk's duty cycle on both sides.
+set_input_delay -clock clk -clock_fall -max 243 [get_ports {y1 y2}]
+set_input_delay -clock clk -clock_fall -min 179 [get_ports {y1 y2}]
 
-# dout and dvalid leave for a reader clocked by the same clk: half the period is left to the
-# outside (wires and its setup); hold at the reader is taken as 0 ns.
-set_output_delay -clock clk -max [expr {$period / 2}] [get_ports {dout[*] dvalid}]
-set_output_delay -clock clk -min 0 [get_ports {dout[*] dvalid}]
+# dout and dvalid leave for a reader on the same falling edge of clk: half the period is left to
+# the outside (wires and its setup); hold at the reader is taken as 0 ns.
+set_output_delay -clock clk -clock_fall -max [expr {$period / 2}] [get_ports {dout[*] dvalid}]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports {dout[*] dvalid}]
 
 # rst_n is asynchronous: its release reaches the registers through a two-register synchroniser.
 # It keeps a bound (20 ns to every pin it drives) and no hold check.

@@ -1,6 +1,12 @@
-// jormash logic top: the combiner, the sinc3 decimator, and the trim code's pins.
+// ---------------------------------------------------------------------------
+// jormash_dig.sv: combiner, sinc3 decimator and trim code pins
+// ---------------------------------------------------------------------------
 //
-// clk is phi2's rising edge (combiner.sv): y1 and y2 are valid from phi2 to the next phi1.
+// clk is the macro's clock pin, and every register takes its falling edge: y1 and y2
+// change a few ns after the rising edge and hold for the rest of the period, so the
+// falling edge sits half a period from either change. The logic needs no clock from
+// inside the analog macro.
+//
 // dout is a 21-bit two's-complement word at fs/64 (40 kS/s at 2.56 MHz), full scale of the
 // modulator's input u = +-1 at +-2^18; dvalid is high for one clock cycle after each word.
 //
@@ -14,7 +20,7 @@
 // with nothing gained in timing.
 `timescale 1ns / 1ps
 module jormash_dig (
-    input  logic               clk,
+    input  logic               clk,       // the macro's clock pin; falling edge
     input  logic               rst_n,     // asynchronous, active low
     input  logic               y1,        // stage one's comparator bit, 1 = +1
     input  logic               y2,        // stage two's comparator bit, 1 = +1
@@ -27,7 +33,7 @@ module jormash_dig (
     logic        [1:0] rst_sync;  // reset release synchroniser
     wire               rst_core_n = rst_sync[1];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
     end

@@ -8,6 +8,8 @@
 // modulo 2^21 by design: the output |dout| <= 3*2^18 < 2^20 is exact in two's complement
 // whatever the integrators' wraps, since the combs' differences undo them modulo 2^21.
 //
+// Registers take clk's falling edge, as the rest of the logic does.
+//
 // Timing, counted in clock edges after reset (the edge at which x[n] is sampled is n + 1):
 // the integrators are registered one after the other, so the third holds
 // z^-3 / (1 - z^-1)^3 of x; the combs are one combinational chain into the dout register.
@@ -35,7 +37,7 @@ module sinc3_dec64 (
     assign d2 = d1 - d1_d;
     assign d3 = d2 - d2_d;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             i1     <= '0;
             i2     <= '0;
