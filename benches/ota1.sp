@@ -14,6 +14,8 @@
 *     +0.325 and +0.65 V (gain_m650_db ... gain_p650_db, each the smaller of the two phases; rows
 *     ota1_gain), printed only when every level's op ran with the output common mode within
 *     10 mV of vcm (R6); pm_deg and cm_pm_deg only under that condition at zero swing.
+*   gain_fs_db: the smaller at the full-scale levels -0.8 and +0.8 V (gain_m800_db,
+*     gain_p800_db; rows ota1_gain_fs, design review R18), under the same condition.
 *   sat_margin_mv: the smallest Vds - Vdsat (PMOS |Vds| - |Vdsat|) at zero swing, with an echo
 *     line naming its device (design review R10).
 *   offset_mv: copy b's input-referred differential offset (phi2 copy in unity feedback through

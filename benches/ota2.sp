@@ -10,7 +10,8 @@
 * +0.325 and +0.65 V (gain_m650_db ... gain_p650_db, each the smaller of the two phases); it is
 * printed only when every level's op ran with the output common mode within 10 mV of vcm, and
 * pm_deg and cm_pm_deg only under that condition at zero swing (design review R6); otherwise
-* those figures are missing and the bench fails.
+* those figures are missing and the bench fails. gain_fs_db is the smaller at the full-scale
+* levels -0.8 and +0.8 V (gain_m800_db, gain_p800_db; design review R18), under the same condition.
 .control
 set num_threads=1
 set ota_full

@@ -1,10 +1,13 @@
-* bias: mirrors and wide-swing cascode bias for the two OTAs, from the 10 uA reference current.
+* ---------------------------------------------------------------------------
+* bias.spice: mirrors and cascode bias for both OTAs
+* ---------------------------------------------------------------------------
+* Wide-swing cascode bias from the 10 uA reference current.
 * ibias: 10 uA flows INTO this pin (bench: 10 Mohm || 1 pF current source from vdda).
 * Five 10 uA branches (reference, vbp, vcasp, vcasn, vbn): 50 uA in all, ibias included.
 * No self-biased loop: every branch is fed, directly or through vbp, from the reference diode,
 * so there is no zero-current state and no start-up circuit.
 * The outputs drive gates only (both OTAs tie to them). vbn and vbp come from self-cascoded
-* diodes built from the OTA's own unit devices (NMOS W=9 L=2, PMOS W=48 L=4, 10 uA each; cascodes
+* diodes built from the OTA's own unit devices (NMOS W=13.5 L=2, PMOS W=96 L=4, 10 uA each; cascodes
 * at the OTA's cascode current density), so the OTA's mirrors copy these branches at equal Vds
 * and its sink current matches (top - tail/2): the SC CMFB then needs no offset to hold vcm.
 * PMOS: the mirror units are plain pfet_01v8 as the OTA's top sources (half the lvt's mismatch);
@@ -16,17 +19,17 @@ XMNR ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12
 XMN1 vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 copy of ibias pulled from the vbp diode
 XMN2 vcasp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 copy of ibias pulled from the vcasp diode
 * vcasp: lvt PMOS diode of low W/L: Vsg = the cascode's Vsg + the top sources' Vsd (0.21-0.31 V)
-XMPD vcasp vcasp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ W/L 2.5 against the cascode unit's 48: its extra Vsg (0.21-0.31 V over the corners) is the top sources' Vsd, 84-140 mV above their Vdsat
+XMPD vcasp vcasp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 5 against the cascode unit's 96: its extra Vsg is the top sources' Vsd, 75-130 mV above their Vdsat over the corners and crossings (least at ss_cold); a smaller W/L would hand that room back to the top sources and starve the cascodes at full scale
 * vbp: self-cascoded PMOS diode (the OTA's top-source unit under its cascode)
-XMP0 pc0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS mirror unit, as the OTA's top sources (plain pfet W=48 L=4)
-XMPC0 vbp vcasp pc0 vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode at the OTA's PMOS cascode density (10 uA in W=48, L=1); its Vsd is the unit's Vsg less the unit's Vsd (plain pfet: 0.7-1.1 V), so it stays saturated at every corner (R10: the lvt unit left it in triode at ff_hot)
+XMP0 pc0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ PMOS mirror unit, as the OTA's top sources (plain pfet W=96 L=4)
+XMPC0 vbp vcasp pc0 vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ cascode at the OTA's PMOS cascode density (10 uA in W=96, L=1); its Vsd is the unit's Vsg less the unit's Vsd (plain pfet: 0.7-1.1 V), so it stays saturated at every corner (R10: the lvt unit left it in triode at ff_hot)
 * vcasn: 10 uA from a cascoded PMOS copy into an NMOS diode of low W/L
-XMP3 pc3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS unit copy, 10 uA
-XMPC3 vcasn vcasp pc3 vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ its cascode: Vsd = vdd - Vsd(XMP3) - vcasn, >= 0.4 V at 1.62 V (R10: in triode at 1.62 V, 125 C with the first design's vcasn)
-XMND vcasn vcasn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ W/L 0.75: Vgs = the NMOS cascode's Vgs + the sinks' Vds (0.19-0.26 V, 70-90 mV above their Vdsat)
+XMP3 pc3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ PMOS unit copy, 10 uA
+XMPC3 vcasn vcasp pc3 vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ its cascode: Vsd = vdd - Vsd(XMP3) - vcasn, >= 0.4 V at 1.62 V (R10: in triode at 1.62 V, 125 C with the first design's vcasn)
+XMND vcasn vcasn vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=2 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ W/L 0.85: Vgs = the NMOS cascode's Vgs + the sinks' Vds, 81-93 mV above their Vdsat over the corners and crossings
 * vbn: 10 uA from a cascoded PMOS copy into the self-cascoded NMOS unit
-XMP4 pc4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS unit copy, 10 uA
-XMPC4 vbn vcasp pc4 vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ its cascode
+XMP4 pc4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ PMOS unit copy, 10 uA
+XMPC4 vbn vcasp pc4 vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ its cascode
 XMNC4 vbn vcasn nc4 vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NMOS cascode at the OTA's density (10 uA in W=12, L=1)
-XMN4 nc4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ NMOS mirror unit, as the OTA's tail and sinks (W=9 L=2), at the sinks' Vds
+XMN4 nc4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ NMOS mirror unit, as the OTA's tail and sinks (W=13.5 L=2), at the sinks' Vds
 .ends bias

@@ -3,8 +3,9 @@
 The ideal OTA is a behavioural source whose differential output is vod = u + c*u^2 with
 u = A0*(inp - inn), so its small-signal gain at the output level vod is A0*(1 + 2*c*u): with
 c > 0 the gain is lowest on the negative swing, with c < 0 on the positive one. The block must
-print each level's gain (the smaller of the two phases), take the smallest as gain_db, and
-withhold gain_db when the output common mode is more than 10 mV from vcm.
+print each level's gain (the smaller of the two phases), take the smallest over 0 to +-0.65 V as
+gain_db and the smaller at +-0.8 V as gain_fs_db, and withhold both when the output common mode
+is more than 10 mV from vcm.
 """
 
 import math
@@ -94,21 +95,27 @@ def expected_gain_db(vod, c):
     return 20 * math.log10(A0 * (1 + 2 * c * u))
 
 
-@pytest.mark.parametrize("c, worst", [(0.2, "m650"), (-0.2, "p650")])
-def test_gain_over_swing_takes_the_smallest(tmp_path, c, worst):
+NOMINAL = {"m800": -0.8, "m650": -0.65, "m325": -0.325, "p325": 0.325, "p650": 0.65, "p800": 0.8}
+
+
+@pytest.mark.parametrize("c, worst, worst_fs", [(0.2, "m650", "m800"), (-0.2, "p650", "p800")])
+def test_gain_over_swing_takes_the_smallest(tmp_path, c, worst, worst_fs):
     f = run(tmp_path, c)
     assert abs(f["gain_000_db"] - 20 * math.log10(A0)) < 0.1
-    for level in ("m650", "m325", "p325", "p650"):
+    for level, nominal in NOMINAL.items():
         vod = f[f"swing_{level}_v"]
-        nominal = {"m650": -0.65, "m325": -0.325, "p325": 0.325, "p650": 0.65}[level]
         assert abs(vod - nominal) < 0.005
         assert abs(f[f"gain_{level}_db"] - expected_gain_db(vod, c)) < 0.2
     assert f["gain_db"] == pytest.approx(f[f"gain_{worst}_db"], abs=1e-3)
     assert f["gain_db"] < f["gain_000_db"] - 2.5
+    assert f["gain_fs_db"] == pytest.approx(f[f"gain_{worst_fs}_db"], abs=1e-3)
+    assert f["gain_fs_db"] < f["gain_db"] - 1
 
 
 def test_common_mode_error_withholds_gain(tmp_path):
     f = run(tmp_path, 0.2, cmoff=0.02)
     assert abs(f["out_cm_err_mv"] - 20) < 1
     assert "gain_db" not in f
+    assert "gain_fs_db" not in f
     assert "gain_m650_db" in f
+    assert "gain_p800_db" in f

@@ -28,14 +28,16 @@
 *   The swing (design review R9): the DC values of the series Tian sources VZPD and VZND are set
 *     to -V/2 in both copies (VZPD lies from the network to outp, VZND from outn to the network),
 *     so that, with the anchors closing each output on its virtual ground at DC, the differential
-*     output sits at about V (AC unchanged), for V = -0.65, -0.325, +0.325,
-*     +0.65 V; at each level op, then a one-point AC run at 100 Hz (voltage injection only) reads
+*     output sits at about V (AC unchanged), for V = -0.8, -0.65, -0.325, +0.325, +0.65 and
+*     +0.8 V; at each level op, then a one-point AC run at 100 Hz (voltage injection only) reads
 *     the loaded open-loop gain of both phases; gain_<level>_db is the smaller of the two
 *     (gain_000_db is the zero-swing gain of ac1), swing_<level>_v the differential output that
-*     copy b reached. gain_db is the smallest of the five, printed only when every level's op
-*     ran (the plot count grew) and its output common mode (both copies) is within 10 mV of vcm
-*     (R6); pm_deg (the smaller of the two phases' zero-swing margins) and cm_pm_deg under the
-*     zero-swing condition, as before. Otherwise the figures are missing and the bench fails.
+*     copy b reached. gain_db is the smallest of the five levels from -0.65 to +0.65 V, printed
+*     only when each of their ops ran (the plot count grew) and its output common mode (both
+*     copies) is within 10 mV of vcm (R6); gain_fs_db, the smaller at the full-scale +-0.8 V
+*     (R18), under the same condition at those two levels; pm_deg (the smaller of the two
+*     phases' zero-swing margins) and cm_pm_deg under the zero-swing condition, as before.
+*     Otherwise the figures are missing and the bench fails.
 *   Last: the Tian sources' DC values and every AC drive are set back to 0, an op at zero swing, and the
 *     instance's supply, ibias and vcm sources are set to 0 V (0 A), so that it lies dead, all at
 *     0 V, through a later transient of the including deck (settle). Powered, its capacitor-only nodes stopped the settle transient
@@ -244,8 +246,11 @@ if abs(cmerr2) > 10
   echo "output common mode is $cmerrv mV from vcm at zero swing: gain_db, pm_deg and cm_pm_deg withheld (R6)"
 end
 * ---- the swing (R9): differential output levels, both phases
-set swname = ( m650 m325 p325 p650 )
-set swhalfn = ( 0.325 0.1625 -0.1625 -0.325 )
+set swname = ( m800 m650 m325 p325 p650 p800 )
+set swhalfn = ( 0.4 0.325 0.1625 -0.1625 -0.325 -0.4 )
+set swfull = ( 1 0 0 0 0 1 )
+set okfs = 1
+set gfsv = 1e6
 alter @v.xloop.vzpda[acmag] = 1
 alter @v.xloop.vznda[acmag] = 1
 alter @v.xloop.vzpdb[acmag] = 1
@@ -256,6 +261,7 @@ foreach nm $swname
   let kn = $kv + 1
   set kv = "$&kn"
   set hvn = $swhalfn[$kv]
+  set isfs = $swfull[$kv]
   alter @v.xloop.vzpda[dc] = $hvn
   alter @v.xloop.vznda[dc] = $hvn
   alter @v.xloop.vzpdb[dc] = $hvn
@@ -264,27 +270,42 @@ foreach nm $swname
   op
   let nplot = $#plots - $np
   if nplot <> 1
-    set okall = 0
-    echo "op at level $nm did not run: gain_db withheld"
+    if $isfs = 1
+      set okfs = 0
+      echo "op at level $nm did not run: gain_fs_db withheld"
+    else
+      set okall = 0
+      echo "op at level $nm did not run: gain_db withheld"
+    end
   end
   let lcma = 1000*(0.5*(v(xloop.xpa)+v(xloop.xna)) - v(xloop.vcm))
   let lcmb = 1000*(0.5*(v(xloop.xpb)+v(xloop.xnb)) - v(xloop.vcm))
   let lsw = v(xloop.xpb) - v(xloop.xnb)
   echo "swing_{$nm}_v = $&lsw"
-  if abs(lcma) > 10
-    set okall = 0
-    echo "output common mode (phi1) is $&lcma mV from vcm at level $nm: gain_db withheld (R6)"
+  let lcmw = abs(lcma)
+  if abs(lcmb) > lcmw
+    let lcmw = abs(lcmb)
   end
-  if abs(lcmb) > 10
-    set okall = 0
-    echo "output common mode (phi2) is $&lcmb mV from vcm at level $nm: gain_db withheld (R6)"
+  set lbad = 0
+  if lcmw > 10
+    set lbad = 1
+    echo "output common mode is $&lcmw mV from vcm at level $nm (R6)"
   end
   set np = $#plots
   ac lin 1 100 100
   let nplot = $#plots - $np
   if nplot <> 1
-    set okall = 0
-    echo "AC at level $nm did not run: gain_db withheld"
+    set lbad = 1
+    echo "AC at level $nm did not run"
+  end
+  if $lbad = 1
+    if $isfs = 1
+      set okfs = 0
+      echo "gain_fs_db withheld"
+    else
+      set okall = 0
+      echo "gain_db withheld"
+    end
   end
   let la = db((v(xloop.xpa)-v(xloop.xna))/(v(xloop.vgpa)-v(xloop.vgna)))
   let lb = db((v(xloop.xpb)-v(xloop.xnb))/(v(xloop.vgpb)-v(xloop.vgnb)))
@@ -293,10 +314,20 @@ foreach nm $swname
     let lg = lb
   end
   echo "gain_{$nm}_db = $&lg"
-  let gminl = $gminv
-  if lg < gminl
-    set gminv = "$&lg"
+  if $isfs = 1
+    let gfsl = $gfsv
+    if lg < gfsl
+      set gfsv = "$&lg"
+    end
+  else
+    let gminl = $gminv
+    if lg < gminl
+      set gminv = "$&lg"
+    end
   end
+end
+if $okfs = 1
+  echo "gain_fs_db = $gfsv"
 end
 if $okall = 1
   echo "gain_db = $gminv"
