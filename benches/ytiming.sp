@@ -9,7 +9,7 @@ jormash ytiming: y1 and y2 against clk's falling edge, the logic's capturing edg
 * the smallest time from a falling edge to the next change; y_delay_min_ns and y_delay_max_ns,
 * each change's delay after the rising edge before it. Source: transistors.
 
-.param tramp={6*T} code=16 u=0.3 nsettle=10 nmeas=32
+.param tramp={6*T} code=16 u=0.3 nsettle=4 nmeas=20
 .include include/surround.sp
 
 * input

@@ -14,7 +14,7 @@ set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # y1 and y2 inputs, referred to the falling edge before each change: half a period plus the
-# change's delay after clk rises, 9.5 to 22.7 ns over the corners at -40 and 125 C (bench
+# change's delay after clk rises, 9.5 to 22.6 ns over the corners at -40 and 125 C (bench
 # ytiming), widened by that bench's 25 ns margin for clk's duty cycle on both sides.
 set_input_delay -clock clk -clock_fall -max 243 [get_ports {y1 y2}]
 set_input_delay -clock clk -clock_fall -min 179 [get_ports {y1 y2}]
