@@ -26,10 +26,10 @@ XMPC0 vbp vcasp pc0 vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 
 * vcasn: 10 uA from a cascoded PMOS copy into an NMOS diode of low W/L
 XMP3 pc3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ PMOS unit copy, 10 uA
 XMPC3 vcasn vcasp pc3 vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ its cascode: Vsd = vdd - Vsd(XMP3) - vcasn, >= 0.4 V at 1.62 V (R10: in triode at 1.62 V, 125 C with the first design's vcasn)
-XMND vcasn vcasn vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=2 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ W/L 0.85: Vgs = the NMOS cascode's Vgs + the sinks' Vds, 81-93 mV above their Vdsat over the corners and crossings
+XMND vcasn vcasn vssa vssa sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ W/L 1.05: Vgs = the NMOS cascode's Vgs + the sinks' Vds, 85-93 mV above their Vdsat over the corners and crossings
 * vbn: 10 uA from a cascoded PMOS copy into the self-cascoded NMOS unit
 XMP4 pc4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ PMOS unit copy, 10 uA
 XMPC4 vbn vcasp pc4 vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ its cascode
-XMNC4 vbn vcasn nc4 vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NMOS cascode at the OTA's density (10 uA in W=12, L=1)
+XMNC4 vbn vcasn nc4 vssa sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ NMOS cascode at the OTA's density (10 uA in W=24, L=1)
 XMN4 nc4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ NMOS mirror unit, as the OTA's tail and sinks (W=13.5 L=2), at the sinks' Vds
 .ends bias

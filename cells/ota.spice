@@ -51,8 +51,8 @@ XMPB4 fp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192
 XMCPN outn vcasp fn vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ cascode: W/L 192 puts it in weak inversion (Vdsat about 0.1 V), so it keeps some gm*ro with the output 0.4 V above vcm at 1.62 V, 125 C; L=1 (not longer) because its gate capacitance sets the fold-node pole
 XMCPP outp vcasp fp vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ cascode, matched
 * NMOS cascodes and sinks, 20 uA each; the sinks' gates are the CMFB control node cmc
-XMCNN outn vcasn sn vssa sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode: W/L 24 (Vdsat 0.07-0.12 V) for the lower swing; L=1 for gm*ro
-XMCNP outp vcasn sp vssa sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, matched
+XMCNN outn vcasn sn vssa sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode: W/L 48 for a low Vgs and Vdsat, so that the sinks keep their margin with vcasn low and the cascode keeps its room with the output 0.4 V above vssa at full scale; L=1 for gm*ro
+XMCNP outp vcasn sp vssa sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode, matched
 XMSN1 sn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ sink unit, 10 uA at cmc = vbn (the bias NMOS unit): W/L 6.75 for Vdsat near 0.14 V at 125 C (the NMOS cascode's room at full scale); L=2, not 4: the sinks' gate capacitance loads cmc against Cc (at L=4, ff_hot, the stage-two integrator stuck at start-up)
 XMSN2 sn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ sink unit
 XMSP1 sp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ sink unit
