@@ -286,3 +286,29 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   ss_cold from a 2 mV start-up difference in v1, and at ff_hot one stage-two decision flips),
   which is the loop's sensitivity, not a step error. Figures that the rows judge are fitted steps
   or windowed means.
+
+## The logic's clock and the full-scale swing
+
+- **The decks clocked the combiner from phi2 inside the macro** (design review R17), a node
+  with no pin, and the flow's constraints took phi2's edge. Fix: the logic captures on clk's
+  falling edge, the macro's own pin, which needs no new analog port: y1 and y2 change 9.5-22.6
+  ns after clk rises (ytiming bench, every corner at -40 and 125 C, transistors), so the falling
+  edge sees them at least 172 ns from either change. The decks' combiner is clocked from the
+  bench node at the clk pin, and the flow's input delays come from the bench's figures.
+- **The timing bench read a false 5.6 ns hold figure**: y1 and y2 flipped in one 0.6 ns step at
+  clk's edge and flipped back half a period later. Cause: a deck without XSPICE devices keeps
+  ngspice's trtol of 7. Fix: `.option trtol=1` in that deck.
+- **d_cosim found no combiner under a path with capitals.** ngspice lowercases the sim_args
+  path, so the combiner's image was not found and it put out 0 with only a warning
+  ("mismatched XSPICE/co-simulator input counts: 4/0"). Fix: the benches reach the image through
+  a link on a lowercase path, and a stream of zero words fails the stream reader.
+- **OTA gain at the full-scale +-0.8 V swing was 53.0 / 53.9 dB at ff / ss, 1.62 V, 125 C**
+  (design review R18; ota1 bench with the levels moved, schematic). Cause: top sources and sinks
+  at Vdsat 0.17 V left about 0.11 V in the 0.4 V at each rail; the PMOS cascode ran into triode
+  (Vsd 0.133 V against Vdsat 0.134 V) and the NMOS cascode kept 24-40 mV, so their gm*ro fell to
+  4-12. Attempt 1: top sources W 48 -> 96, sinks, tail and bias NMOS unit W 9 -> 13.5, PMOS
+  cascodes W 96 -> 192, input pair W 30 L 1 -> W 45 L 1.5, vcasp diode W 2.5 -> 5, vcasn diode
+  W 1.5 -> 1.7: 60.19 / 60.42 dB. Attempt 2: NMOS cascodes W 24 -> 48 (bias copy 12 -> 24),
+  vcasn diode W 1.7 -> 2.1: 60.90 / 61.39 dB, every other OTA row still met (offset sigma 0.70
+  mV over 30 draws, settling 74.8 ns at ss_cold). Resizing the vcasp diode alone was tried in
+  sweeps of the ota1 loop and dropped: it cut the top sources' margin to 36 mV at ss_cold.
