@@ -5,7 +5,7 @@ Runs at one corner and mismatch sample, as the sign-off tool calls it, with the 
 in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST; works in $SIGNOFF_DIR.
 
 1. One stage run of the macro's analog top at mid code 16 (jormash_meas.blocks.stage_record,
-   one code, STAGE_CYCLES measured cycles, the trim bench's seeded input): stage one's charge
+   one code, STAGE_CYCLES measured cycles, the macro bench's seeded input): stage one's charge
    steps give a1u, a1y, eps1, off1, stage two's alpha, beta, gamma, eps2, off2. The
    comparator's block run gives its decision time; a .noise run of each integrator plus kT/C
    gives the thermal noise (an ESTIMATE, labelled so: jormash_meas.blocks.integrator_noise).
@@ -22,6 +22,7 @@ array's extraction); SNDR from the model with those parameters.
 """
 
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -32,11 +33,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, charge, trimsearch  # noqa: E402
-from jormash_meas.blocks import (environment, lower_priority, model_blocks, model_parameters,  # noqa: E402
-                                 stage_record)
+from jormash_meas.blocks import (RAMP_CYCLES, SEGMENT_SETTLE, SETTLE_CYCLES, environment,  # noqa: E402
+                                 lower_priority, model_blocks, model_parameters, stage_record)
 from jormash_meas.model import Model  # noqa: E402
 
-SEED_STIMULUS = 1729     # the stage run's input pattern (the trim bench's); mismatch comes from the tool's seed
+SEED_STIMULUS = 1729     # the stage run's input pattern (the macro bench's); mismatch comes from the tool's seed
 SEED_NOISE = 1729        # the model's thermal noise: this plus the tool's seed
 STAGE_CYCLES = 20        # measured cycles at mid code: 20 steps for stage two's five coefficients
 LENGTH, BIN = 2**14, 31  # the model's record and its tone's bin
@@ -84,6 +85,10 @@ def main():
     print(f"stage_record_s = {stage_seconds:.1f}")
     print(f"blocks_s = {blocks_seconds:.1f}")
     print(f"model_s = {time.monotonic() - model_started:.1f}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    core = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"model_core_s = {core:.1f}")
+    print(f"model_cycles = {RAMP_CYCLES + SETTLE_CYCLES + SEGMENT_SETTLE + STAGE_CYCLES + 1}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 """The macro's analog top as a command bench simulates it: decks, runs and stage records.
 
 Shared by the command benches that take block figures from one run of the macro's transistors
-(trim, dc, model): the bench surroundings as the architecture's pin table gives them, a deck
+(macro, model): the bench surroundings as the architecture's pin table gives them, a deck
 around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice run in its own folder, and the stage
 record (stage_record) whose charge steps give stage one's and stage two's coefficients
-(jormash_meas.charge). Moved here from benches/trim.py unchanged.
+(jormash_meas.charge).
 """
 
 import os
@@ -25,7 +25,8 @@ VREF = VREFP - VREFN
 RAMP_CYCLES = 6
 SETTLE_CYCLES = 6        # after the ramp, before the first measured cycle
 SEGMENT_SETTLE = 1       # cycles after a code change that are not used
-SEGMENT_CYCLES = 10      # measured cycles for each code (fit rms ~0.01 mV at reltol 1e-4)
+SEGMENT_CYCLES = 6       # measured cycles for each code: delta within 0.001% of ten cycles' at every corner
+STAGE_RELTOL = 1e-4       # 1e-3 moved delta by 0.06% at ff_hot and a1u by 0.1%
 STEPS_PER_CYCLE = 50     # linearised points a cycle: samples at 0.48 T and 0.60 T lie on them
 STATE_AT, DAC_AT = 24, 30
 INPUT_RANGE = 0.6        # FS: |v1| <= a1*(1 + 0.6)*Vref = 0.64 V, inside the OTA's swing
@@ -36,9 +37,9 @@ INPUT_RANGE = 0.6        # FS: |v1| <= a1*(1 + 0.6)*Vref = 0.64 V, inside the OT
 PHASE_BUDGET_NS = 189.0
 
 
-# The tone bench (four one-thread records side by side, about an hour and a half in CI) is the
-# longest run of the sign-off and starts after the trim runs. The other command benches that run
-# beside it (trim, dc, model) lower their own scheduling priority, which their ngspice and model
+# The tone bench (four one-thread records side by side, about 25 minutes in CI) is the
+# longest run of the sign-off and starts after the macro runs. The other command benches that run
+# beside it (macro, model) lower their own scheduling priority, which their ngspice and model
 # runs inherit, so that on a full machine the tone's records keep their cores. It changes no
 # figure: each run is one thread with its own folder and fixed seeds.
 NICENESS = 5
@@ -91,7 +92,7 @@ def pwl(points):
     return "pwl(" + " ".join(words) + ")"
 
 
-def deck(title, body, saves, stop, env):
+def deck(title, body, saves, stop, env, reltol=STAGE_RELTOL):
     tramp = RAMP_CYCLES * T
     return "\n".join([
         f"* {title}",
@@ -99,7 +100,7 @@ def deck(title, body, saves, stop, env):
         f'.include "{env["netlist"]}"',
         "* Charge steps to 0.05%: a tighter tolerance than the default 1e-3, which moved the same",
         "* code's alpha by 0.1% between two runs (design notes).",
-        ".option reltol=1e-4",
+        f".option reltol={reltol:g}",
         SURROUND.format(T=T, tramp=tramp, root=ROOT, vcm=VCM, vrefp=VREFP, vrefn=VREFN, half=T / 2 - 1e-9),
         body,
         ".control",
@@ -157,7 +158,7 @@ def record_samples(record, cycles, vdd):
             "y1": 2.0 * stream.to_bits(bits[:, 6], vdd) - 1, "y2": 2.0 * stream.to_bits(bits[:, 7], vdd) - 1}
 
 
-def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=None):
+def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=None, reltol=STAGE_RELTOL):
     """One record of the macro through the codes in turn: (stage one's fit, stage two's fit).
 
     Each fit is (coefficients, rms residual). Stage one's fit takes every cycle after settling;
@@ -191,7 +192,7 @@ def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=N
             when = (start + index * per - 1 + 0.75) * T
             text += f" {when:.9g} {levels[index - 1]:.6g} {when + 1e-9:.9g} {levels[index]:.6g}"
         lines += [f"Vt{bit} t{bit}_s 0 {text})", f"Rt{bit} t{bit}_s t{bit} 1k"]
-    record = run(name, deck(f"macro record, codes {codes}", "\n".join(lines), SAVES, total * T, env), env)
+    record = run(name, deck(f"macro record, codes {codes}", "\n".join(lines), SAVES, total * T, env, reltol), env)
     found = record_samples(record, total - start, vdd)
     if samples is not None:
         samples.update(found)

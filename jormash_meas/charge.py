@@ -44,7 +44,7 @@ def fit(steps, columns, names):
 def stage_one(dv1, u, y1, v1, vref):
     """a1u, a1y, eps1, off1 from a stage-one record (u in full-scale units, y1 as +-1)."""
     u, y1, v1 = (np.asarray(x, dtype=float) for x in (u, y1, v1))
-    _check_signs(y1, "y1")
+    check_signs(y1, "y1")
     found, rms = fit(dv1, [u * vref, -y1 * vref, -v1, np.ones_like(u)], ["a1u", "a1y", "eps1", "off1"])
     return found, rms
 
@@ -52,8 +52,8 @@ def stage_one(dv1, u, y1, v1, vref):
 def stage_two(dv2, v1, y1, y2, v2, vref):
     """alpha, beta, gamma, eps2, off2 from a stage-two record."""
     v1, y1, y2, v2 = (np.asarray(x, dtype=float) for x in (v1, y1, y2, v2))
-    _check_signs(y1, "y1")
-    _check_signs(y2, "y2")
+    check_signs(y1, "y1")
+    check_signs(y2, "y2")
     names = ["alpha", "beta", "gamma", "eps2", "off2"]
     return fit(dv2, [v1, -y1 * vref, -y2 * vref, -v2, np.ones_like(v1)], names)
 
@@ -73,8 +73,8 @@ def stage_two_codes(segments, vref):
     steps, columns = [], []
     for index, code in enumerate(codes):
         dv2, v1, y1, y2, v2 = (np.asarray(x, dtype=float) for x in segments[code])
-        _check_signs(y1, "y1")
-        _check_signs(y2, "y2")
+        check_signs(y1, "y1")
+        check_signs(y2, "y2")
         if not len(dv2) == len(v1) == len(y1) == len(y2) == len(v2):
             raise MeasurementError(f"code {code}: the segment's columns differ in length")
         own = [v1 if other == index else np.zeros_like(v1) for other in range(len(codes))]
@@ -88,7 +88,7 @@ def stage_two_codes(segments, vref):
     return result, rms
 
 
-def _check_signs(bits, name):
+def check_signs(bits, name):
     if not np.isin(bits, (-1.0, 1.0)).all():
         raise MeasurementError(f"{name} must hold only +1 and -1")
 

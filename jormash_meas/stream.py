@@ -76,4 +76,8 @@ def combined_and_stage_one(path, first, period, count, vdd):
     times, values = read_columns(path, 4)
     instants = first + period * np.arange(count)
     bits = to_bits(sample(times, values, instants, period * 1e-3), vdd)
-    return word_levels(bits[:, :3]), 2 * bits[:, 3] - 1
+    words = word_levels(bits[:, :3])
+    # y1[n-1] + y2[n] - y2[n-1] is always odd: an even word means that the combiner did not run.
+    if (words % 2 == 0).any():
+        raise MeasurementError(f"{path}: an even word ({int(words[words % 2 == 0][0])}): the combiner did not run")
+    return words, 2 * bits[:, 3] - 1

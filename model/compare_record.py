@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The model against a stage record of the macro's transistors, cycle by cycle.
 
-Reads a stage record at one code (the dc bench's stage_mid: jormash_meas.blocks.stage_record,
-[16], 40 measured cycles), fits the model's parameters to it (jormash_meas.charge), drives the
+Reads a stage record at one code (jormash_meas.blocks.stage_record at [16], 40 measured
+cycles), fits the model's parameters to it (jormash_meas.charge), drives the
 model (noise off, comparators on time) with the record's own input u[n] from the record's
 first measured state v1[0], v2[0], and prints how many cycles' y1 and y2 agree, with the first
 cycle that differs. A second comparison restarts the model from the transistors' state every
