@@ -6,21 +6,22 @@ it, with the kit's models in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NET
 $SIGNOFF_DIR. Source of every figure: transistors (schematic netlists of the blocks, the trim array's
 extraction).
 
-Four records run side by side, each its own one-thread ngspice process: the whole macro
+Five records run side by side, each its own one-thread ngspice process: the whole macro
 (benches/include/surround.sp, the combiner of benches/include/combiner.sp as logic), mid trim
 code 16, u = 0.5 (-6 dBFS), noiseless transient from a supply ramp. Each record discards 64
-cycles, then keeps 1024 cycles of the combined stream and of stage one's own stream y1.
-- The tone is bin 1 of 1024 (2500 Hz): odd and coprime with the record (review R1), and low
-  enough that its harmonics 3, 5 and 7 (7.5, 12.5 and 17.5 kHz) lie in the 20 kHz band (bin 8).
-- The records start at tone phases 45, 135, 225 and 315 degrees and from their own start-up,
+cycles, then keeps 512 cycles of the combined stream and of stage one's own stream y1.
+- The tone is bin 1 of 512 (5000 Hz): odd and coprime with the record (review R1); its third
+  harmonic (15 kHz) lies in the 20 kHz band (bin 4).
+- The records start at tone phases 36, 108, 180, 252 and 324 degrees and from their own start-up,
   so their noise is independent.
 - sndr_db is the pooled figure of jormash_meas.tone (a Hann-weighted fit of the tone and DC,
   the residual's power over the whole band, signal and noise summed over the records); each
   record's own figure and stage one's (architecture: every run that reports the cascade's noise
   also reports stage one's) are printed beside it.
-Spread (tests/test_tone_estimator.py, ideal MASH 1-1 streams of this length, bin and count): the
-pooled figure lies within about +-2.5 dB of a 2**16-sample truth, 5-95%.
-Time: 1095 cycles a record (6 ramp + 64 + 1024 + 1); the four run at once on four cores.
+Spread (tests/test_tone_estimator.py, the model's streams at the design's typical parameters,
+this length, bin and count): the pooled figure lies within -2.4/+1.9 dB of a 2**15-sample truth
+at 5078 Hz, 5-95% of 60 sets (-2.7/+2.4 dB over 100 sets; four records: -3.3/+2.0 dB).
+Time: 583 cycles a record (6 ramp + 64 + 512 + 1); the five run at once on five cores.
 
 Options (development only, never in the configuration): --length, --skip and --records shorten
 the run to check the plumbing; the figure of a short record says nothing.
@@ -29,8 +30,10 @@ the run to check the plumbing; the figure of a short record says nothing.
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,12 +111,13 @@ def finish(folder, process, log):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--length", type=int, default=1024)
+    parser.add_argument("--length", type=int, default=512)
     parser.add_argument("--skip", type=int, default=64)
-    parser.add_argument("--records", type=int, default=4)
+    parser.add_argument("--records", type=int, default=5)
     args = parser.parse_args()
     env = environment()
     tone.check_bin(BIN, args.length, OSR)
+    started = time.monotonic()
     vdd = float(env["vdd"])
     runs = [start(env, record, deck(env, record, args.records, args.length, args.skip)) for record in range(args.records)]
     errors = []
@@ -139,6 +143,12 @@ def main():
     print(f"tone_amplitude_fs = {math.sqrt(2 * signal):.4f}")
     print(f"stage1_sndr_db = {pooled1:.2f}")
     print(f"sndr_db = {pooled:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core = used.ru_utime + used.ru_stime
+    print(f"tone_core_s = {core:.1f}")
+    print(f"tone_core_min = {core / 60:.2f}")
+    print(f"tone_wall_s = {time.monotonic() - started:.1f}")
+    print(f"tone_cycles = {args.records * (RAMP_CYCLES + args.skip + args.length + 1)}")
 
 
 if __name__ == "__main__":

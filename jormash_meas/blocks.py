@@ -37,7 +37,7 @@ INPUT_RANGE = 0.6        # FS: |v1| <= a1*(1 + 0.6)*Vref = 0.64 V, inside the OT
 PHASE_BUDGET_NS = 189.0
 
 
-# The tone bench (four one-thread records side by side, about 25 minutes in CI) is the
+# The tone bench (five one-thread records side by side, about 25 minutes in CI) is the
 # longest run of the sign-off and starts after the macro runs. The other command benches that run
 # beside it (macro, model) lower their own scheduling priority, which their ngspice and model
 # runs inherit, so that on a full machine the tone's records keep their cores. It changes no
