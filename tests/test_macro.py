@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jormash_meas import MeasurementError, circuit
+from jormash_meas import MeasurementError, circuit, stream
 
 CASES = Path(__file__).parent / "cases"
 VREF = 0.8
@@ -102,3 +102,9 @@ def test_a_states_file_reads_between_its_time_points():
     assert found["v1"] == pytest.approx([0.15, 0.3])
     assert found["v2"] == pytest.approx([-0.075, -0.15])
     assert list(found["y1"]) == [1.0] and list(found["y2"]) == [-1.0]
+
+
+def test_a_combiner_that_did_not_run_fails():
+    # Its outputs stay low: word 0, which y1[n-1] + y2[n] - y2[n-1] never is.
+    with pytest.raises(MeasurementError):
+        stream.combined_and_stage_one(CASES / "stream_combiner_dead.txt", 0.0, 1e-7, 3, 1.8)
