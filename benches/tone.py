@@ -60,7 +60,8 @@ def environment():
 def deck(env, record, records, length, skip):
     """The deck of one record: the macro, its surroundings, the combiner and a tone at its own phase."""
     phase = 360.0 * (record + 0.5) / records
-    combiner = (ROOT / "benches" / "include" / "combiner.sp").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowercases d_cosim's sim_args: the combiner is reached through start()'s lowercase link.
+    combiner = (ROOT / "benches" / "include" / "combiner.sp").read_text().replace("$ROOT", "root")
     stop = (RAMP_CYCLES + skip + length + 1) * T
     return "\n".join([
         f"* jormash tone record {record}: -6 dBFS at bin {BIN} of {length}, tone phase {phase:.1f} deg",
@@ -94,6 +95,10 @@ def deck(env, record, records, length, skip):
 def start(env, record, text):
     folder = Path(env["dir"]) / f"record{record}"
     folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "root"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT)
     (folder / "deck.sp").write_text(text)
     (folder / "stream.txt").unlink(missing_ok=True)
     log = open(folder / "run.log", "w")

@@ -130,8 +130,8 @@ def main(argv):
     parser.add_argument("--table", default="runs/trim.md")
     parser.add_argument("--collect-only", action="store_true", help="read the runs already in --out")
     args = parser.parse_args(argv)
-    if args.samples < 1:
-        parser.error("--samples must be at least 1: the table is of mismatch runs")
+    if args.samples < 2:
+        parser.error("--samples must be at least 2: the table is of mismatch runs, and signoff sim takes 0 or 2 or more")
     corners = [c for c in args.corners.split(",") if c]
     out = ROOT / args.out
     statuses, results = {}, {}
