@@ -23,8 +23,8 @@ def run_folder(path, log, seconds):
 
 
 def test_command_figures_and_deck_wall_time(tmp_path):
-    run_folder(tmp_path / "spec" / "macro" / "tt_sample_1", "core_s = 600\ncycles = 300\n", 5)
-    run_folder(tmp_path / "spec" / "macro" / "tt_sample_2", "core_s = 1200\ncycles = 300\n", 5)
+    run_folder(tmp_path / "spec" / "macro" / "tt_sample_1", "macro_stage_core_s = 100\nmacro_core_s = 600\nmacro_cycles = 300\n", 5)
+    run_folder(tmp_path / "spec" / "macro" / "tt_sample_2", "macro_core_s = 1200\nmacro_cycles = 300\n", 5)
     run_folder(tmp_path / "spec" / "ota1" / "tt", "gain_db = 69\n", 90)
     result = table(tmp_path)
     assert result.returncode == 0

@@ -3,27 +3,29 @@
 # ci_time.py: core-minutes and cycles of each bench's runs
 # -------------------------------------------------------------------------
 # python3 tools/ci_time.py build/signoff/jormash [build/signoff/trim_array ...]
-# A run's core time is the core_s figure that a command bench prints; for a plain deck, one
-# ngspice thread, it is the time from the run's deck to its log's last write. Cycles come from
-# the cycles figure where a bench prints one.
+# A run's core time is the BENCH_core_s (or core_seconds) figure that a bench prints; otherwise,
+# for one ngspice thread, the time from the run's deck to its log's last write. Cycles come from
+# the BENCH_cycles figure where a bench prints one.
 
 import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*(core_s|cycles)\s*=\s*([0-9.eE+-]+)\s*$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([0-9.eE+-]+)\s*$")
 
 
-def run_figures(folder):
-    log = folder / "run.log"
+def run_figures(folder, bench):
+    log = next((path for path in (folder / "run.log", folder / "command.log") if path.is_file()), None)
     deck = next((path for path in (folder / "run.sp", folder / "cells.spice") if path.is_file()), None)
-    if not log.is_file():
+    if log is None:
         return None
+    names = {f"{bench}_core_s": "core_s", "core_s": "core_s", "core_seconds": "core_s",
+             f"{bench}_cycles": "cycles", "cycles": "cycles"}
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+        if match and match.group(1) in names:
+            found[names[match.group(1)]] = float(match.group(2))
     if "core_s" not in found:
         if deck is None:
             return None
@@ -46,7 +48,7 @@ def main(argv):
         print(f"{'bench':<16} {'runs':>5} {'core-min':>9} {'longest min':>12} {'cycles':>9}")
         total = 0.0
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-            runs = [figures for figures in map(run_figures, sorted(bench.iterdir())) if figures]
+            runs = [figures for figures in (run_figures(folder, bench.name) for folder in sorted(bench.iterdir())) if figures]
             if not runs:
                 continue
             core = sum(run["core_s"] for run in runs) / 60
