@@ -125,7 +125,8 @@ Review of the first circuit
      - Convergence of the whole-circuit runs was shown only at tt.
      - medium
      - The decks' tolerances compared with reltol 1e-4 at ss_cold and ff_hot.
-     - ``doc/design-notes.md`` (dc deck and stage bench pairs).
+     - ``doc/design-notes.md``: the dc deck's and the stage bench's pairs, the stage record's
+       tolerance and length, the whole-circuit deck's pair on bench ``macro``.
    * - R13
      - The trim bench drove stage two from an ideal source.
      - medium
@@ -170,23 +171,26 @@ Review of the model, the logic and the drawn array
      - The decks clocked the combiner from phi2 inside the macro, a node with no pin; on clk's
        rising edge y1 and y2 change 5-7 ns after the capturing edge.
      - high
-     - The logic is clocked from a pin (see the datasheet, section 4); the decks clock the
-       combiner from that pin.
-     - Bench ``ytiming`` (rows ytiming_setup and ytiming_hold at every corner, -40 and 125 C);
-       the flow's slack with input delays from those figures (CI).
+     - The logic captures on clk's falling edge, the macro's own pin; the decks clock the
+       combiner from the bench node at that pin; the flow's input delays come from the bench.
+     - Bench ``ytiming`` (rows y_setup and y_hold, >= 25 ns, every corner at -40 and 125 C);
+       ``tests/test_ytiming.py``; the flow's slack rows (CI).
    * - R18
-     - At full scale stage one swings +-0.8 V, but the gain rows stop at +-0.65 V; at ff,
-       1.62 V, 125 C OTA1 reads 53.0 dB there.
+     - At full scale stage one swings +-0.8 V, but the gain rows stopped at +-0.65 V; at ff,
+       1.62 V, 125 C OTA1 read 53.0 dB there.
      - high
-     - See the datasheet, section 3: the input range is the range that the gain rows cover.
-     - Benches ``ota1``, ``ota2`` print gain_fs_db at every corner and crossing.
+     - Lower current density in the top sources and sinks, wider cascodes, re-centred cascode
+       bias, input pair L = 1.5 (two recorded attempts; ``doc/design-notes.md``).
+     - Benches ``ota1``, ``ota2`` print gain_fs_db at +-0.8 V; rows ota1_gain_fs, ota2_gain_fs at
+       the corners and at ff and ss, 1.62 V, 125 C (CI).
    * - R19
      - The headers computed the MIM with a perimeter term; with the kit's dw the step at cap high
        is 0.654 %, so a neighbour pick can sit 0.98 % from zero.
      - medium
      - Headers recomputed with C = Ca*(w + dw)*(l + dw); the bench prints the pick's distance
        from the least-abs(delta) code.
-     - ``cells/stage2.spice``, ``cells/trim_array.spice`` headers; pick_diff_codes on bench ``macro``.
+     - ``cells/stage1.spice``, ``cells/stage2.spice``, ``cells/trim_array.spice`` headers (LSB
+       0.544 / 0.624 / 0.469 % from the kit's model); pick_diff_codes on bench ``macro``.
    * - R20
      - With delta on stage two's input path the combined stream carries
        delta*z^-2*(1 - z^-1)*u; the white pair counted it as noise (about 1.1 dB at 1 %).
@@ -200,5 +204,6 @@ Review of the model, the logic and the drawn array
      - low
      - The comparator bench carries the macro's switch load; the delay from the sample's own
        draw; the unselected units and the parasitic counted; one offset figure.
-     - Bench ``comparator_blk`` at the crossings (``crossings/README.md``); bench ``macro``
-       prints the delay and the noise estimate.
+     - Bench ``comparator_blk`` with the macro's load (row comparator_start_ff_hot,
+       ``crossings/README.md``); ``tests/test_blocks.py``; bench ``macro`` prints the delay, the
+       comparator's offset and the noise estimate's capacitances.

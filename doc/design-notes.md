@@ -312,3 +312,29 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   vcasn diode W 1.7 -> 2.1: 60.90 / 61.39 dB, every other OTA row still met (offset sigma 0.70
   mV over 30 draws, settling 74.8 ns at ss_cold). Resizing the vcasp diode alone was tried in
   sweeps of the ota1 loop and dropped: it cut the top sources' margin to 36 mV at ss_cold.
+
+## The trimmed macro in one bench, and CI time
+
+- **The dc row could not see stage two** (design review R16). Fix: bench `macro` runs, for each
+  corner and sample, the stage record, the model's pick, and then the whole circuit at the
+  picked code under the DC input; stage two's gain is fitted from that run's integrator states
+  at the decision instants, so gain_error_trimmed judges stage two on the whole circuit at every
+  corner. The fit's condition number is 3.8-5.3 (nominal, three corners), and it refuses a record
+  in which any of alpha, beta, gamma or a1y is not positive.
+- **A sign-swapped y1 branch in stage two left delta unchanged** (synthetic record: -0.00002 %),
+  since delta uses alpha and gamma only. Fix: the positivity check above (tests/test_macro.py).
+- **Every combined word read 0 and the bench printed mean_error_fs = -0.300** when d_cosim found no
+  combiner (the lowercased path above). Fix: the decks reach the project through a lowercase
+  link in their run folder, and the stream reader refuses an even combined word.
+- **Four tone records of 512 cycles scattered to -3.3 dB** (5-95 % on the model's own streams at
+  tt with thermal noise, 100 sets, against a 2^15-sample figure). Five records read -2.65 / +2.4
+  dB and six -2.66 / +1.5 dB; five are used, which halves the longest chain of the former four
+  records of 1024 (583 cycles against 1095) and keeps R11's +-3 dB.
+- **A stage record at reltol 1e-3 moved delta by 0.06 % at ff_hot**, more than a tenth of the
+  0.22 % margin there; reltol 1e-4 is kept. Six measured cycles a code in place of ten moved
+  gain_error_before by at most 0.001 % and delta at code 31 by at most 0.009 % (nominal, three
+  corners), and cut the stage record from about 200 to 115 core-seconds.
+- **Eight settling cycles in place of 32** before the window moved mean_error_fs by 0.000122 /
+  0.000244 / 0.000122 FS and the fitted gain by 0.0003 / 0.0001 / 0.0005 % at tt / ss_cold /
+  ff_hot (one 32-cycle run a corner read at both window positions), under a tenth of the rows'
+  margins.
