@@ -1,4 +1,4 @@
-jormash stage_blk: stage one and stage two together, DC input u = 0.3, 16 cycles after start-up
+jormash stage_blk: stage one and stage two together, DC input u = 0.3, 16 cycles from the sixteenth
 * ---------------------------------------------------------------------------
 * stage.sp: both stages at a DC input, charge steps checked
 * ---------------------------------------------------------------------------
@@ -68,12 +68,12 @@ XS2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(y1) v(y2) v(vcm) v(vdda)
-* 10 cycles of ramp and settling (start at 10*tclk), then 16 cycles: samples n = 0..16.
-* At ff, 125 C the supply ramp can leave stage two's state near 1.2 V differential, outside
-* the OTA's swing, for a few cycles; started at 4*tclk, the fit read that recovery as a 48 mV
-* residual at one tolerance and 3 mV at another.
-tran 1n 10.5u 0 2n
-let t0 = 10*390.625e-9
+* 16 cycles of ramp and settling (start at 16*tclk), then 16 cycles: samples n = 0..16.
+* The fit starts late because at ss, 1.62 V, -40 C, low capacitors, vbp slews on the OTAs'
+* top-source gates for about 6 cycles, and the DAC charge that piles up meanwhile rails both
+* integrators until cycle 13. At ff, 125 C the ramp can leave stage two near 1.2 V for a few cycles.
+tran 1n 13u 0 2n
+let t0 = 16*390.625e-9
 let n = 0
 let a1sum = 0
 let ysum = 0
