@@ -79,7 +79,7 @@ CROSSINGS := ff_hot_lowv ss_hot_lowv ss_cold_caplow ff_hot_caphigh ff_cold_highv
 crossings: rtl layout
 	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml ota1 ota2 settle startup comparator_blk clkgen_blk \
-	    tgate_blk bias_blk stage_blk --corner $$corner --out build/crossings/$$corner || status=1; \
+	    tgate_blk bias_blk stage_blk ytiming --corner $$corner --out build/crossings/$$corner || status=1; \
 	  signoff sim crossings/crossings.toml macro --samples 0 --corner $$corner \
 	    --out build/crossings/macro_$$corner || status=1; \
 	done; exit $$status
