@@ -6,10 +6,11 @@ jormash settle: stage two's largest integrator step, settling to 0.1% within phi
 * The largest step: y1 = sgn(v1) always, so alpha*v1 - beta*y1*Vref lies within +-0.32 V and
 * the largest step is 0.64 V differential, reached with v1 = +0.8 V (its largest, u = 1:
 * a1*(1 + 1)*Vref), y1 = 1 and y2 = 0 (v2 < 0): 0.8*0.8 - 0.32 + 0.32 = +0.64 V.
-* Preparing it: from the supply ramp, v1 = +10 mV for 9 cycles (y1 = 1, stage-two input
-* -0.312 V per cycle), which drives v2 below 0 (a v2 above 0 gets -0.624 V, one below 0 creeps
-* up 8 mV a cycle). During phi2 of cycle 9, v1 moves to +0.8 V; in cycle 10 the array samples
-* it and phi2 makes the step.
+* Preparing it: from the supply ramp, v1 = +40 mV for 9 cycles (y1 = 1, stage-two input
+* -0.288 V per cycle), which drives v2 below 0 (a v2 above 0 gets -0.608 V, one below 0 creeps
+* up 32 mV a cycle). During phi2 of cycle 9, v1 moves to +0.8 V; in cycle 10 the array samples
+* it and phi2 makes the step. A held +10 mV was read as negative at ff_hot from cycle 4 to 9,
+* after the late bias woke, so v2 crept up above 0 and the step came out at -0.01 V.
 * Figures:
 *   settle_ns : from phi2's rising 50% crossing in cycle 10 to the last time v2 = v2p - v2n is
 *               further than 0.1% of the step from its final value; final = v2 1 ns before
@@ -49,10 +50,10 @@ Crp vrefp 0 100p
 Vrn vrefn_s 0 PWL(0 0 {tr} 0.4)
 Rrn vrefn_s vrefn 100
 Crn vrefn 0 100p
-* stage one's output, held: v1 = +10 mV, then +0.8 V from phi2 of cycle k-1 (5 ns edge)
-Vv1p v1p_s 0 PWL(0 0 {tr} 0.805 {(k-1)*tclk+250n} 0.805 {(k-1)*tclk+255n} 1.2)
+* stage one's output, held: v1 = +40 mV, then +0.8 V from phi2 of cycle k-1 (5 ns edge)
+Vv1p v1p_s 0 PWL(0 0 {tr} 0.82 {(k-1)*tclk+250n} 0.82 {(k-1)*tclk+255n} 1.2)
 Rv1p v1p_s v1p 1k
-Vv1n v1n_s 0 PWL(0 0 {tr} 0.795 {(k-1)*tclk+250n} 0.795 {(k-1)*tclk+255n} 0.4)
+Vv1n v1n_s 0 PWL(0 0 {tr} 0.78 {(k-1)*tclk+250n} 0.78 {(k-1)*tclk+255n} 0.4)
 Rv1n v1n_s v1n 1k
 * bias current 10 uA into the macro from vdda, 10 Mohm || 1 pF across the source
 Ib vdda ibias PWL(0 0 {tr} 10u)
