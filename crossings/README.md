@@ -215,6 +215,33 @@ Setup and hold are read at the macro's pins against clk's falling edge, with 25 
 | ff_cold_highv | 185.2 | 205.0 | 9.70 | 10.07 |
 | ff_cold_highv, 125 C | 180.9 | 209.4 | 14.13 | 14.41 |
 
+### 3.9 The trimmed macro (macro, schematic with the extracted array, model)
+
+Bench `macro` ran once a corner without mismatch on the cells of commit 0d75069 (the same cells
+as c3d3e90), the sign-off corners by the first command and the crossings by the other two:
+
+    signoff sim signoff/jormash.toml macro --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/L/macro3
+    signoff sim crossings/crossings.toml macro --corner ff_hot_lowv,ss_hot_lowv --samples 0 -j 2 --out build/L/macrox1
+    signoff sim crossings/crossings.toml macro --corner ss_cold_caplow,ff_hot_caphigh,ff_cold_highv --samples 0 -j 3 --out build/L/macrox2
+
+Gain errors and the windowed mean are transistor figures; SNDR and the low-band pairs are the
+model's (thermal noise in SNDR: .noise estimate).
+
+| figure | limit | tt | ss_cold | ff_hot | ff_hot_lowv | ss_hot_lowv | ss_cold_caplow | ff_hot_caphigh | ff_cold_highv |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_error_before_pct (%) | - | -0.042 | +1.845 | -1.829 | -1.841 | +1.836 | -1.825 | +1.841 | -1.847 |
+| pick / least-abs(delta) code | - | 16 / 16 | 13 / 13 | 20 / 20 | 20 / 20 | 13 / 13 | 19 / 20 | 13 / 13 | 20 / 20 |
+| gain_error_after_pct (%) | +-1 | -0.052 | -0.089 | +0.228 | +0.206 | -0.100 | -0.301 | -0.093 | +0.207 |
+| mean_error_fs (FS) | +-0.005 | -0.000073 | -0.000317 | -0.000073 | -0.000073 | -0.000439 | -0.000195 | -0.000195 | -0.000195 |
+| model_diff_fs (FS) | +-0.005 | -0.000122 | +0.000122 | +0.000122 | -0.000244 | +0.000122 | 0.000000 | +0.000244 | +0.000244 |
+| sndr_db (dB) | >= 62 | 71.82 | 72.45 | 72.01 | 72.08 | 71.90 | 73.36 | 71.98 | 72.93 |
+| qnoise_excess_db (dB) | +-6 | -0.87 | +1.29 | +0.48 | -1.49 | -1.10 | -1.37 | +0.48 | +0.48 |
+| qnoise_excess_white_db (dB) | +-6 | -0.17 | -1.12 | +1.47 | +2.44 | -0.37 | +1.60 | -0.41 | -1.27 |
+| analog_power_mw (mW) | - | 0.399 | 0.345 | 0.472 | 0.367 | 0.357 | 0.345 | 0.473 | 0.444 |
+
+Every figure holds its row at every crossing. At ss_cold_caplow the pick is one code from the
+least-abs(delta) code, which is no miss.
+
 ## 4. Misses
 
 The stage bench missed at one crossing and at tt while its fit began at cycle 10. Stage two's
@@ -260,4 +287,5 @@ and the row reads 1.17 mV, met, at ss_cold.
 
 ## 5. Not run
 
-The macro bench at the crossings is run separately.
+
+The tone bench (transistors at tt only, by the specification) and the model bench (a tt row for a planted fault).
