@@ -215,7 +215,7 @@ Setup and hold are read at the macro's pins against clk's falling edge, with 25 
 | ff_cold_highv | 185.2 | 205.0 | 9.70 | 10.07 |
 | ff_cold_highv, 125 C | 180.9 | 209.4 | 14.13 | 14.41 |
 
-### 3.9 The trimmed macro (macro, schematic with the extracted array, model)
+### 3.11 The trimmed macro (macro, schematic with the extracted array, model)
 
 Bench `macro` ran once a corner without mismatch on the cells of commit 0d75069 (the same cells
 as c3d3e90), the sign-off corners by the first command and the crossings by the other two:
