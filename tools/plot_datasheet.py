@@ -50,7 +50,7 @@ def need(found, names, where):
 
 
 def trim_inputs(folder):
-    """The model's parameters at every code, deltas, the seed and the bench's pick, as the trim bench ran them."""
+    """The model's parameters at every code, deltas, the seed and the bench's pick, as the macro bench ran them."""
     found = printed(folder, "command.log")
     where = f"{folder}/command.log"
     seed, pick = (int(value) for value in need(found, ["search_seed", "pick_code"], where))
@@ -304,7 +304,7 @@ def plot_settle(run, work, out):
 
 def main():
     parser = argparse.ArgumentParser(description="Draws the datasheet's plots.")
-    parser.add_argument("--trim", help="a trim bench run's folder at tt (holds command.log)")
+    parser.add_argument("--trim", help="a macro bench run folder at tt (holds command.log)")
     parser.add_argument("--settle", help="a settle bench run's folder at ss_cold (holds run.sp, run.log)")
     parser.add_argument("--out", default="doc/img")
     parser.add_argument("--work", default="build/D/plots", help="the model's and the deck copy's folder")
@@ -315,7 +315,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     if args.trim:
         found, params, deltas, seed, pick = trim_inputs(args.trim)
-        print(f"trim run {args.trim}: pick_code = {pick}, search_seed = {seed}, bench's sndr_db = "
+        print(f"macro run {args.trim}: pick_code = {pick}, search_seed = {seed}, bench's sndr_db = "
               f"{found.get('sndr_db', 'not printed')}, sndr_stage1_db = {found.get('sndr_stage1_db', 'not printed')}")
         model = Model(work / "model")
         records = trimsearch.Records(model, seed)
