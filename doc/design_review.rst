@@ -120,7 +120,8 @@ Review of the first circuit
      - high
      - A weighted tone-and-DC fit and the residual's in-band power, pooled over records at
        several phases run side by side.
-     - ``tests/test_tone_estimator.py`` (5-95 % scatter on ideal streams of the bench's length).
+     - ``tests/test_tone_estimator.py``: five records of 512 cycles scatter -2.65 / +2.4 dB
+       (5-95 %) on the model's own streams, within +-3 dB; +-2 dB stays open (signoff/pending).
    * - R12
      - Convergence of the whole-circuit runs was shown only at tt.
      - medium
@@ -144,7 +145,8 @@ Review of the first circuit
      - medium
      - One short stage run feeds the model; the model runs 2^18 cycles in seconds; faults aim at
        short rows; tone records side by side.
-     - The README's run table (core-minutes per bench).
+     - ``tools/ci_time.py`` in the CI log and the README's table: about 350 core-minutes, make
+       test 2915 s on 8 cores (CI of commit 268cd19).
 
 Review of the model, the logic and the drawn array
 ==================================================

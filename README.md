@@ -9,11 +9,10 @@ non-overlapping clock) feed a digital combiner that cancels stage one's quantisa
 the cancellation holds after trim. Every analog block is hand-written SPICE on the kit's devices.
 The trim array is drawn common-centroid with dummies by `layout/trim_array.py`, and every bench
 that holds stage two simulates its extraction. A real-number SystemVerilog model (`model/`)
-takes its parameters from block simulations at the same corner and mismatch sample; the part
-is trimmed on the model and then measured on its transistors. The logic (`rtl/`: combiner,
+takes its parameters from block simulations of the same corner and sample; each part is trimmed
+on the model and measured on its transistors. The logic (`rtl/`: combiner,
 sinc3 decimator by 64, trim code as static pins) goes through the kit's stock OpenROAD flow.
-The datasheet is `doc/datasheet.md`; the design review's table is `doc/design_review.rst` and
-the design notes are `doc/design-notes.md`.
+Documents: `doc/datasheet.md`, `doc/design_review.rst`, `doc/design-notes.md`.
 
 ![The drawn trim array](doc/img/trim_array.png)
 
@@ -33,10 +32,8 @@ the design notes are `doc/design-notes.md`.
  clk -Rsrc-> clkgen -> phi1 phi1d phi2 phi2d and complements     ibias -> bias -> vbn vbp vcasn vcasp
 ```
 
-Cells (`cells/`, one block a file): `ota`, `bias`, `comparator`, `clkgen`, `tgate`,
-`tgate_trim` and `trim_array` are the leaves; `stage1`, `stage2` and `jormash_mod` (the macro's
-analog top) are levels that hold the integrator capacitors, the switches and the estimated wire
-loads.
+The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` and
+`trim_array`; `stage1`, `stage2` and `jormash_mod` (the analog top) are levels above them.
 
 ## Running it
 
@@ -57,24 +54,65 @@ loads.
 
 ## Tools it needs
 
-- ngspice 45 with XSPICE and the Icarus bridge (`d_cosim`, `ivlng.so`), Icarus Verilog 13 and
-  Verilator 5 (the model).
-- Magic, Netgen, KLayout and a Python with the klayout module (`$PYTHON_EXE`), for the drawn array.
-- Yosys (read_slang built in), OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME` (sky130hd).
-- The SKY130 kit at `$PDK_ROOT/sky130A`.
-- Python 3 with numpy and pytest (`.ci/run` installs them); matplotlib for the plots only.
+- ngspice 45 with the Icarus bridge (`d_cosim`), Icarus Verilog 13, Verilator 5.
+- Magic, Netgen, KLayout and `$PYTHON_EXE` with the klayout module.
+- Yosys, OpenROAD and the flow scripts at `$FLOW_HOME`; the kit at `$PDK_ROOT/sky130A`.
+- Python 3 with numpy and pytest (`.ci/run` installs them); matplotlib for the plots.
 - `signoff`, the project's sign-off tool, which judges the benches' figures against the locked
   specification (`signoff/*.limits.toml`, unchanged copies of the lock). Its last line is the
   verdict: only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-RESULTS_TABLE
+Every locked row and the project's main own rows, from CI: `.ci/run` on a clean clone of
+commit 268cd19 (both configurations SIGNOFF PASS, 48 of 48 items of the macro's, faults 3 of 3,
+about 50 minutes). The worst figure is over every corner and mismatch sample that the row names.
+Sources: **T** transistors (schematic netlists with the trim array's extraction where stage two
+is in the bench), **S** schematic, **E** extracted, **M** model (thermal noise a .noise estimate),
+**R** routed.
+
+| row | worst figure (where) | limit | margin | source |
+|---|---|---|---|---|
+| gain_error_trimmed | -0.358 % (ff_hot s4); 15 runs -0.358 to +0.230 % | within +-1 % | 0.64 % | T, bench macro |
+| dc_accuracy | -0.00166 FS (ff_hot s5); 15 runs -0.00166 to +0.00090 FS | within +-0.005 FS | 0.0033 FS | T, bench macro |
+| model_agreement | +0.000366 FS (ff_hot s2) | within +-0.005 FS | 0.0046 FS | M and T, bench macro |
+| analog_power | 0.404 mW (tt s4) | <= 1.2 mW | 0.80 mW | T, bench macro |
+| model_sndr (stretch 68 dB) | 71.94 dB (ff_hot s4) | >= 62 dB | 9.9 dB | M, bench macro |
+| model_low_band_noise | +2.67 dB (ff_hot s5); -2.58 at ss_cold | within +-6 dB | 3.3 dB | M, bench macro |
+| model_low_band_noise_white (own) | +2.69 dB (ff_hot s5) | within +-6 dB | 3.3 dB | M, bench macro |
+| gain_error_untrimmed (stretch) | -0.092 % (tt s4) | within +-2 % | 1.9 % | T, bench macro |
+| transistor_sndr | 72.26 dB (tt, 5 x 512 cycles pooled) | >= 62 dB | 10.3 dB | T, bench tone |
+| startup | 2.33 mV (ff_hot) | <= 50 mV | 47.7 mV | T, bench startup |
+| stage2_settling | 74.7 ns (ss_cold) | <= 150 ns | 75 ns | S with E, bench settle |
+| ota1_gain, ota2_gain | 66.16 dB (ss_cold) | >= 60 dB | 6.2 dB | S, benches ota1, ota2 |
+| ota1/2_gain_fs (own, +-0.8 V) | 60.90 dB (ff, 1.62 V, 125 C) | >= 60 dB | 0.9 dB | S, benches ota1, ota2 |
+| ota1/2_phase_margin | 68.65 deg (ota1, ff_hot) | >= 60 deg | 8.7 deg | S |
+| ota1/2_cm_phase_margin | 76.80 deg (ota2, tt) | >= 45 deg | 31.8 deg | S |
+| ota_sat_margin (own) | 75.6 mV (ss_cold) | >= 50 mV | 25.6 mV | S, bench ota1 |
+| ota1_offset_sigma (own) | 0.703 mV (tt, 30 draws) | <= 1 mV | 0.30 mV | S, bench ota1 |
+| y_setup, y_hold (own) | 172.0 ns (ss_cold, 125 C), 205.0 ns (ff_hot, -40 C) | >= 25 ns | 147 ns | T, bench ytiming |
+| logic_bench, logic_reset | 0 failures, 0 unknown bits | 0 | - | RTL in Icarus |
+| flow rows | 0 violations; setup / hold +19.92 / +0.825 ns slow, +19.97 / +0.193 ns fast | 0; >= 0 | 0.19 ns | R, flow/run.sh |
+| array_range (trim_array) | 7.79 % (ff_hot) | >= 6 % | 1.8 % | E, bench array |
+
+The picked code was the least-abs(delta) code in 12 of the 15 macro runs and its neighbour in
+three (ss_cold and ff_hot), which is no miss. Bench macro at the five crossings, nominal, and
+every block bench there are in `crossings/README.md`.
+
+CI's time on this 8-core machine, from the CI log (`tools/ci_time.py`):
+
+| bench | runs | core-minutes | longest run | cycles |
+|---|---|---|---|---|
+| macro | 15 | 220 | 16.4 min | 4890 |
+| tone | 1 (5 records) | 108 | 23 min wall | 2915 |
+| all others | 82 | 21 | 2.2 min | - |
+| make test | | about 350 | | 2915 s |
+
+The 15 macro runs and the tone's five records set the time. On a machine 2.8 times slower the
+same work would take about 140 minutes, over CI's 120-minute limit.
 
 ## Open items
 
-`signoff/pending` lists what stays open, and CI prints it at the end of `make test`: the tone
-estimator's scatter against the architecture's +-2 dB (it holds +-3 dB), `make trim` not run on
-the final circuit (`runs/trim.md` is the former trim bench's table on the earlier OTA), the bias
-block's slow wake-up after the supply ramp, and a comparator misread in the settle bench at
-ff_hot whose cause was not found.
+`signoff/pending` lists what stays open, and CI prints it: the tone estimator's scatter against
++-2 dB, `make trim` not run on the final circuit, the bias block's slow wake-up after the supply
+ramp, and a comparator misread in the settle bench at ff_hot.

@@ -111,7 +111,42 @@ mismatch sample, and `make trim` runs it over 20 samples a corner.
 
 ## 6. Performance
 
-PERFORMANCE_TABLE
+The following table gives every locked row and the project's own rows over the corners and
+mismatch samples that each row names, from run CI; a figure in parentheses is from run M1
+(nominal devices) at a corner that the row does not judge. "own" marks a row of the project's
+own; the others are the locked specification's.
+
+| row | condition | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|---|
+| gain_error_trimmed | gain error at the model's pick, fitted on the whole circuit, 5 samples | -0.101 to -0.017 % | -0.343 to -0.058 % | -0.358 to +0.230 % | within +-1 % | transistors, extracted |
+| gain_error_untrimmed (stretch) | delta at mid code 16, 5 samples | -0.092 to -0.008 % | (+1.845 %) | (-1.829 %) | within +-2 % | transistors, extracted |
+| dc_accuracy | u = 0.3, 256 cycles, 128x128 triangular window, minus u, 5 samples | -0.00154 to +0.00066 FS | -0.00129 to +0.00090 FS | -0.00166 to +0.00090 FS | within +-0.005 FS | transistors, extracted |
+| model_agreement | model minus transistors on that windowed mean, 5 samples | -0.000122 to +0.000122 FS | 0 to +0.000122 FS | -0.000122 to +0.000366 FS | within +-0.005 FS | model and transistors |
+| analog_power | mean supply power while converting, 5 samples | 0.386 to 0.404 mW | (0.345 mW) | (0.472 mW) | <= 1.2 mW | transistors |
+| model_sndr (stretch 68 dB) | -6 dBFS at bin 127 of 2^16, after trim, 5 samples | 72.23 to 73.14 dB | 72.12 to 73.29 dB | 71.94 to 72.66 dB | >= 62 dB | model |
+| model_low_band_noise | leak-free pair under the -6 dBFS tone, 5 samples | -0.44 to +0.92 dB | -2.58 to +1.16 dB | -0.50 to +2.67 dB | within +-6 dB | model |
+| model_low_band_noise_white (own) | the same pair under the white stimulus, 5 samples | -0.28 to +1.98 dB | -0.56 to +1.04 dB | -0.30 to +2.69 dB | within +-6 dB | model |
+| model_sndr_mid (own) | model at mid code, bin 31 of 2^14 | 71.67 dB | - | - | >= 62 dB | model |
+| transistor_sndr | whole circuit, -6 dBFS at 5 kHz, 5 x 512 cycles pooled, mid code | 72.26 dB | - | - | >= 62 dB | transistors, extracted |
+| startup | output common mode from vcm 25 cycles after the supply ramp | 1.17 to 2.33 mV over the corners | | | <= 50 mV | transistors, extracted |
+| stage2_settling | stage two's largest step to 0.1 % | - | 74.7 ns | - | <= 150 ns | schematic, extracted array |
+| ota1_gain, ota2_gain | smallest loaded DC gain over 0 to +-0.65 V | 68.7 dB | 66.2 dB | 69.3 dB | >= 60 dB | schematic |
+| ota1/2_gain_fs (own) | the same at +-0.8 V, the full-scale swing | 68.0 dB | 65.1 dB | 67.2 dB | >= 60 dB | schematic |
+| (own, crossings) | gain over the swing / at +-0.8 V, ff and ss at 1.62 V, 125 C | - | 65.67 / 61.39 dB | 65.85 / 60.90 dB | >= 60 dB | schematic |
+| ota1/2_phase_margin | smaller of phi1 and phi2 | >= 68.7 deg over the corners | | | >= 60 deg | schematic |
+| ota1/2_cm_phase_margin | common-mode loop, smaller phase | >= 76.8 deg over the corners | | | >= 45 deg | schematic |
+| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing | 82.8 mV | 75.6 mV | 81.2 mV | >= 50 mV | schematic |
+| ota1_offset_sigma (own) | OTA1 input-referred offset, one sigma, 30 draws | 0.703 mV | - | - | <= 1 mV | schematic |
+| clkgen_gap_after_delay (own) | delayed phase falls before the other rises, -40 and 125 C | >= 2.81 ns over the corners | | | >= 1 ns | schematic |
+| y_setup, y_hold (own) | section 4 | >= 172.0 / 205.0 ns over the corners | | | >= 25 ns | transistors, extracted |
+| logic_bench, logic_reset | jormash_dig against a reference sinc3 of the model's stream; unknown bits after reset | 0 failures; 0 | - | - | 0 | RTL in Icarus |
+| flow rows | route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5 % derate | 0; +19.92 / +0.825 ns; +19.97 / +0.193 ns | - | - | 0; >= 0 | routed |
+| array_range | the array alone, the smaller range from mid code (trim_array configuration) | 8.69 % | 9.64 % | 7.79 % | >= 6 % | extracted |
+
+Beside the rows, run M1 (tt, nominal) reads a comparator decision of 1.5 ns against a phase
+budget of 189 ns, a noise estimate of 111 uV rms a cycle at stage one's output and 263 uV at
+stage two's, and stage one's leak eps1 of about 1.6e-4. The pick lands on the code of least
+abs(delta) in 12 of the 15 CI runs and on its neighbour in the other three.
 
 ## 7. Curves
 
@@ -189,9 +224,11 @@ Each figure above names one of these runs.
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone (both sign-off configurations, 15 macro runs, the tone bench) | 268cd19 |
+| CI | `.ci/run` on a clean clone: both sign-off configurations SIGNOFF PASS, 15 macro runs, the tone bench; make test 2915 s | 268cd19 |
 | M1 | `signoff sim signoff/jormash.toml macro --corner tt,ss_cold,ff_hot --samples 0` | 0d75069 |
 | X1 | `signoff sim crossings/crossings.toml macro --corner C --samples 0`, five crossings | 0d75069 |
 | S1 | `signoff sim signoff/jormash.toml settle --corner ss_cold --samples 0` | 0d75069 |
 | Y1 | `signoff sim signoff/jormash.toml ytiming` (every corner at -40 and 125 C) | f806ea5 |
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
+
+Commits after 268cd19 change documents, plots and the plot script's wording only.
