@@ -228,18 +228,16 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   six segments, beta, gamma, eps2 and off2 shared. At tt, ss_cold and ff_hot it agrees with the
   superposed delta within 0.008% (+0.0122 / -0.0180 / -0.2574 % against +0.0115 / -0.0259 /
   -0.2581 %; trim bench, `signoff sim`, build/B, nominal).
-- **The comparator delay run failed under mismatch** (the first two make-trim samples): with
-  the sample's draw the comparator decided 1 mV inputs wrongly, and the bench stopped. The
-  model's delay now comes from the comparator block run with mismatch off (its delay, not its
-  offset, is what the model takes; stage one's offset comes from the stage record).
 
 ### The model and its parameters
 - **The comparator delay run failed under mismatch.** At a mismatch sample the block deck's
   +-1 mV decisions lie inside the comparator's own offset: at tt sample 1 it decided one input
-  wrongly (correct = 0) and read 1563 ns, and both samples of the first mismatch run failed.
-  Fix: jormash_meas.blocks.comparator_delay_ns runs the deck on a copy of the header with the
-  kit's mismatch off; the model takes the comparator's delay, not its offset (stage one's
-  offset comes from the stage record of the same sample).
+  wrongly (correct = 0) and read 1563 ns, and both samples of the first mismatch run failed
+  (trim bench, first make-trim samples). First fix: the delay run with the kit's mismatch off.
+  That left the model's delay without the sample's own draw (design review, lesser faults), so
+  jormash_meas.blocks.comparator_decision now finds the sample's offset first, in short runs
+  of the same draw, and measures the delay about that offset (tt samples 1 and 2: offsets
+  -20.6 and +7.4 mV, delays 1.49 and 1.56 ns; tests/test_blocks.py).
 - **Verilator drew no noise.** With a package task that took the random state as an inout,
   the Verilator build's noise stream never left its seed while Icarus's did. Fix: the random
   functions are plain functions of values (model/jormash_rng.sv); Icarus and Verilator now give
