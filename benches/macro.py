@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from jormash_meas import MeasurementError, charge, circuit, stream, trimsearch, window  # noqa: E402
 from jormash_meas.blocks import (DAC_AT, RAMP_CYCLES, SEGMENT_CYCLES, SEGMENT_SETTLE, SETTLE_CYCLES,  # noqa: E402
                                  STATE_AT, STEPS_PER_CYCLE, T, VREF, environment, figures, lower_priority,
-                                 model_blocks, model_parameters, ngspice, stage_record)
+                                 model_blocks, model_parameters, ngspice, root_link, stage_record)
 from jormash_meas.deckinfo import read_params  # noqa: E402
 from jormash_meas.model import Model, combine  # noqa: E402
 
@@ -93,12 +93,7 @@ def run_circuit(env, code, nsettle):
     """benches/macro.sp at a code: (printed figures, folder)."""
     folder = Path(env["dir"]) / "circuit"
     folder.mkdir(parents=True, exist_ok=True)
-    # ngspice lowercases d_cosim's sim_args, so a root with capitals loses the combiner:
-    # the deck reaches the root through a lowercase link in its own folder.
-    link = folder / "root"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(ROOT)
+    root_link(folder)
     lines = resolved(DECK, root="root").splitlines()
     text = "\n".join([lines[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', *lines[1:]]) + "\n"
     text = set_param(set_param(text, "code", int(code)), "nsettle", int(nsettle))

@@ -40,6 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, stream, tone  # noqa: E402
+from jormash_meas.blocks import root_link  # noqa: E402
 
 T = 390.625e-9
 RAMP_CYCLES = 6
@@ -60,7 +61,7 @@ def environment():
 def deck(env, record, records, length, skip):
     """The deck of one record: the macro, its surroundings, the combiner and a tone at its own phase."""
     phase = 360.0 * (record + 0.5) / records
-    # ngspice lowercases d_cosim's sim_args: the combiner is reached through start()'s lowercase link.
+    # ngspice lowercases d_cosim's sim_args: the combiner is reached through start()'s lowercase link (blocks.root_link).
     combiner = (ROOT / "benches" / "include" / "combiner.sp").read_text().replace("$ROOT", "root")
     stop = (RAMP_CYCLES + skip + length + 1) * T
     return "\n".join([
@@ -95,10 +96,7 @@ def deck(env, record, records, length, skip):
 def start(env, record, text):
     folder = Path(env["dir"]) / f"record{record}"
     folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "root"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(ROOT)
+    root_link(folder)
     (folder / "deck.sp").write_text(text)
     (folder / "stream.txt").unlink(missing_ok=True)
     log = open(folder / "run.log", "w")

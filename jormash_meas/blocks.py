@@ -114,6 +114,19 @@ def deck(title, body, saves, stop, env, reltol=STAGE_RELTOL):
     ]) + "\n"
 
 
+def root_link(folder):
+    """A lowercase link "root" to the project in folder, for decks that hold the combiner.
+
+    ngspice lowercases d_cosim's sim_args, so under a path with capitals the combiner's image is
+    not found and it puts out zeros; the decks name it through this link instead.
+    """
+    link = Path(folder) / "root"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT)
+    return link
+
+
 def ngspice(folder, text):
     """One ngspice run of the deck text in its own folder (deck.sp, run.log); returns its output.
 
