@@ -231,4 +231,6 @@ Each figure above names one of these runs.
 | Y1 | `signoff sim signoff/jormash.toml ytiming` (every corner at -40 and 125 C) | f806ea5 |
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
 
-Commits after 268cd19 change documents, plots and the plot script's wording only.
+Commits after 268cd19 change documents, plots and the plot script's wording, and move the
+macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
+reads the same figures after it).
