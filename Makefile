@@ -47,10 +47,11 @@ macro: rtl layout
 	signoff sim $(CONFIG) macro tone --corner tt
 	@cat build/signoff/jormash.sim.macro+tone/spec/table.md
 
-# The drawn trim array (klayout.db, the kit's Python in $PYTHON_EXE): build/gds/trim_array.gds,
-# never committed, and its picture doc/img/trim_array.png.
+# The drawn cells, one klayout.db script each (the kit's Python in $PYTHON_EXE): build/gds/CELL.gds,
+# never committed, and each cell's picture doc/img/CELL.png. layout/kit.py holds the kit's layers.
+LAYOUT_SCRIPTS := $(filter-out layout/kit.py,$(wildcard layout/*.py))
 layout:
-	$(PYTHON_EXE) layout/trim_array.py
+	for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script || exit 1; done
 
 # Each block's own bench at typical (CORNER=ss_cold or ff_hot for the others).
 CORNER ?= tt
