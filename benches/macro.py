@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from jormash_meas import MeasurementError, charge, circuit, stream, trimsearch, window  # noqa: E402
 from jormash_meas.blocks import (DAC_AT, RAMP_CYCLES, SEGMENT_CYCLES, SEGMENT_SETTLE, SETTLE_CYCLES,  # noqa: E402
                                  STATE_AT, STEPS_PER_CYCLE, T, VREF, environment, figures, lower_priority,
-                                 model_blocks, model_parameters, ngspice, root_link, stage_record)
+                                 input_noise, model_blocks, model_parameters, ngspice, root_link, stage_record)
 from jormash_meas.deckinfo import read_params  # noqa: E402
 from jormash_meas.model import Model, combine  # noqa: E402
 
@@ -28,6 +28,9 @@ DECK          = ROOT / "benches" / "macro.sp"
 SEED_STIMULUS = 1729    # the stage record's input; mismatch comes from the tool's seed
 SEED_SEARCH   = 1729    # the search's white input: this plus the tool's seed
 NSETTLE       = 8       # whole-circuit cycles after the ramp, before the window
+HELD_FROM_C   = 27      # the corner whose pick is held over temperature
+HELD_AT_C     = (-40, 125)
+HELD_CYCLES   = 20      # one code's record: stage two's five coefficients from 20 steps
 
 
 # ---- Time ------------------------------------------------------------------
@@ -169,6 +172,11 @@ def main(argv):
     clock.lap("stage")
 
     delays, noise = model_blocks(env)
+    print("# Input-referred noise from the fitted .noise spectrum (ESTIMATES, uV rms, differential)")
+    for label, low, high in (("100hz_2khz", 100.0, 2e3), ("0p1_10hz", 0.1, 10.0)):
+        flicker, white = input_noise(noise["kf1_v2"], noise["n1_rms"], one["a1u"], low, high)
+        print(f"input_noise_flicker_{label}_uv = {flicker * 1e6:.3f}")
+        print(f"input_noise_white_{label}_uv = {white * 1e6:.3f}")
     clock.lap("blocks")
 
     # Search on the model
@@ -192,6 +200,18 @@ def main(argv):
         print(f"search_c{code:02d}_db = {trimsearch.excess_db(noises[code], noises[pick]):.3f}")
     print(f"delta_least_pct = {100 * deltas[least]:.4f}")
     print(f"delta_pick_superposed_pct = {100 * deltas[pick]:.4f}")
+    clock.lap("search")
+
+    # The code picked at 27 C, held at the ends of the temperature range (typical corner only)
+    if float(env["temp"]) == HELD_FROM_C:
+        for temp in HELD_AT_C:
+            held_rng = np.random.default_rng(SEED_STIMULUS)
+            (held_one, _), (held_two, _) = stage_record(env, held_rng, [pick], f"held_{temp:+d}".replace("-", "m"),
+                                                        segment_cycles=HELD_CYCLES, temp=temp)
+            error = charge.delta(held_two["alpha"][pick], held_one["a1y"], held_two["gamma"])
+            label = f"m{-temp}" if temp < 0 else f"{temp}"
+            print(f"gain_error_held_{label}_pct = {100 * error:.4f}")
+        clock.lap("held")
 
     # Model figures at the pick
     at_pick = search_params[pick]

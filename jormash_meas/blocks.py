@@ -7,6 +7,7 @@ record (stage_record) whose charge steps give stage one's and stage two's coeffi
 (jormash_meas.charge).
 """
 
+import math
 import os
 import re
 import subprocess
@@ -92,11 +93,15 @@ def pwl(points):
     return "pwl(" + " ".join(words) + ")"
 
 
-def deck(title, body, saves, stop, env, reltol=STAGE_RELTOL):
+def deck(title, body, saves, stop, env, reltol=STAGE_RELTOL, temp=None):
     tramp = RAMP_CYCLES * T
+    # temp: another die temperature than the corner's, the mismatch draw unchanged; the later
+    # .temp card holds (ngspice leaves .option temp under the header's .temp)
+    held = [f".temp {temp:g}"] if temp is not None else []
     return "\n".join([
         f"* {title}",
         f'.include "{env["header"]}"',
+        *held,
         f'.include "{env["netlist"]}"',
         "* Charge steps to 0.05%: a tighter tolerance than the default 1e-3, which moved the same",
         "* code's alpha by 0.1% between two runs (design notes).",
@@ -171,7 +176,8 @@ def record_samples(record, cycles, vdd):
             "y1": 2.0 * stream.to_bits(bits[:, 6], vdd) - 1, "y2": 2.0 * stream.to_bits(bits[:, 7], vdd) - 1}
 
 
-def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=None, reltol=STAGE_RELTOL):
+def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=None, reltol=STAGE_RELTOL,
+                 temp=None):
     """One record of the macro through the codes in turn: (stage one's fit, stage two's fit).
 
     Each fit is (coefficients, rms residual). Stage one's fit takes every cycle after settling;
@@ -181,6 +187,7 @@ def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=N
     to fit stage one's four and stage two's five coefficients with margin).
     samples: a dict, if given, that receives the sampled record: u[n] (FS), v1[n], v2[n] (volts,
     one more than the bits) and y1[n], y2[n] (+-1) from the first measured cycle on.
+    temp: a die temperature (C) in place of the corner's, with the same mismatch draw.
     """
     per = SEGMENT_SETTLE + segment_cycles
     start = RAMP_CYCLES + SETTLE_CYCLES
@@ -205,7 +212,7 @@ def stage_record(env, rng, codes, name, segment_cycles=SEGMENT_CYCLES, samples=N
             when = (start + index * per - 1 + 0.75) * T
             text += f" {when:.9g} {levels[index - 1]:.6g} {when + 1e-9:.9g} {levels[index]:.6g}"
         lines += [f"Vt{bit} t{bit}_s 0 {text})", f"Rt{bit} t{bit}_s t{bit} 1k"]
-    record = run(name, deck(f"macro record, codes {codes}", "\n".join(lines), SAVES, total * T, env, reltol), env)
+    record = run(name, deck(f"macro record, codes {codes}", "\n".join(lines), SAVES, total * T, env, reltol, temp), env)
     found = record_samples(record, total - start, vdd)
     if samples is not None:
         samples.update(found)
@@ -418,7 +425,8 @@ NOISE_DECK = """\
 .include "{netlist}"
 * .noise breaks under KLU, which the configuration's options set through the header: this deck
 * takes the sparse solver back. Switches are 1 kohm resistors made noiseless (noisy=0): their
-* noise is in the kT/C terms that integrator_noise adds; here the OTA alone.
+* noise is in the kT/C terms that integrator_noise adds; here the OTA alone. The 1 GH anchors
+* resonate with Cf near 5 Hz, so the sweep starts at 100 Hz.
 .option sparse
 Vdd vdda 0 {{vdd}}
 Ib vdda ibias 10u
@@ -437,7 +445,7 @@ Lcm xo.cmc cmeq 1e9
 Vin bpin 0 dc 0 ac 1
 .control
 set num_threads=1
-noise v(tp, tn) Vin dec 20 1k 10g
+noise v(tp, tn) Vin dec 20 100 10g
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc
@@ -454,6 +462,40 @@ def _side(side, feedback, sampling, out, vg, top, bottom):
         lines += [f"XCS{side}{k} {top} {bottom}{k} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}",
                   f"Rb{side}{k} {bottom}{k} {'bpin' if side == 'p' else '0'} 1k noisy=0"]
     return lines
+
+
+WHITE_FROM_HZ = 1e3
+FLICKER_BAND_HZ = (100.0, 2e3)
+PLATEAU_HZ = 1e6
+
+
+def flicker_fit(freq, density):
+    """OTA1's input-referred flicker coefficient from its .noise density at the top plates.
+
+    The white floor is the density at 1 MHz; kf1 is chosen so that kf1/f holds the spectrum's
+    excess over that floor from 100 Hz to 2 kHz. The measured slope there is near f^-0.86, so a
+    single point fit would misstate the band. At these frequencies the loop holds the top plates
+    at the OTA's input noise, which stage one takes with its input (the model's kf1_v2, V^2,
+    differential). Returns {"kf1_v2", "white1_nv", "flicker_corner_hz"}.
+    """
+    low, high = FLICKER_BAND_HZ
+    inside = (freq >= low) & (freq <= high)
+    if inside.sum() < 20 or freq.max() < PLATEAU_HZ:
+        raise MeasurementError(f"the noise spectrum does not cover {low:g} Hz to {PLATEAU_HZ:g} Hz")
+    white = float(np.interp(PLATEAU_HZ, freq, density)) ** 2
+    excess = float(np.trapezoid(density[inside] ** 2 - white, freq[inside]))
+    kf = excess / math.log(freq[inside][-1] / freq[inside][0])
+    if not (white > 0 and kf > 0):
+        raise MeasurementError(f"the flicker fit is not positive: white {white:.3g} V^2/Hz, kf {kf:.3g} V^2")
+    return {"kf1_v2": kf, "white1_nv": 1e9 * white**0.5, "flicker_corner_hz": kf / white}
+
+
+def input_noise(kf1_v2, n1_rms, a1u, low_hz, high_hz, fs=1 / T):
+    """Input-referred noise (V rms, differential) from low_hz to high_hz: the fitted flicker
+    term and the white part, n1 a cycle at v1 referred through a1u and spread over fs/2."""
+    flicker = (kf1_v2 * math.log(high_hz / low_hz)) ** 0.5
+    white = n1_rms / a1u * ((high_hz - low_hz) / (fs / 2)) ** 0.5
+    return flicker, white
 
 
 def integrator_noise(env):
@@ -498,7 +540,10 @@ def integrator_noise(env):
         density = density[:, 0]
         if len(freq) < 20 or not (density > 0).all():
             raise MeasurementError(f"{folder}: the noise spectrum is empty or not positive")
-        top_v2 = float(np.trapezoid(density**2, freq))
+        if stage == "1":
+            result.update(flicker_fit(freq, density))
+        white = freq >= WHITE_FROM_HZ
+        top_v2 = float(np.trapezoid(density[white]**2, freq[white]))
         ota_v2 = (c / cf) ** 2 * top_v2
         ktc_v2 = 4 * kt * c / cf**2
         result[f"ota{stage}_uv"] = 1e6 * ota_v2**0.5
@@ -527,6 +572,10 @@ def model_blocks(env, noise=True):
         print(f"noise_estimate_n{stage}_uv = {found[f'n{stage}_rms'] * 1e6:.2f}")
         print(f"noise_estimate_ota{stage}_uv = {found[f'ota{stage}_uv']:.2f}")
         print(f"noise_estimate_ktc{stage}_uv = {found[f'ktc{stage}_uv']:.2f}")
+    print("# OTA1's input noise as white + kf1/f, kf1 from 100 Hz to 2 kHz (.noise, an ESTIMATE)")
+    print(f"noise_estimate_kf1_v2 = {found['kf1_v2']:.4g}")
+    print(f"noise_estimate_white1_nv = {found['white1_nv']:.2f}")
+    print(f"noise_estimate_flicker_corner_khz = {found['flicker_corner_hz'] / 1e3:.2f}")
     return delays, found
 
 
@@ -535,18 +584,19 @@ def model_parameters(stage_one_fit, stage_two_fit, alpha, noise, delays, vref=VR
 
     stage_one_fit: stage one's coefficients (a1u, a1y, eps1, off1), or (them, rms) as stage_record
     returns; stage_two_fit: stage two's (beta, gamma, eps2, off2), or (them, rms); alpha: stage
-    two's alpha at the code run; noise: {"n1_rms", "n2_rms"} (volts a cycle) or None for none;
+    two's alpha at the code run; noise: {"n1_rms", "n2_rms"} (volts a cycle) and "kf1_v2" (V^2,
+    taken as zero when absent), or None for none;
     delays: {"t_cmp1_ns", "t_cmp2_ns", "t_budget_ns"}.
     """
     one = stage_one_fit[0] if isinstance(stage_one_fit, tuple) else stage_one_fit
     two = stage_two_fit[0] if isinstance(stage_two_fit, tuple) else stage_two_fit
-    noise = noise or {"n1_rms": 0.0, "n2_rms": 0.0}
+    noise = noise or {"n1_rms": 0.0, "n2_rms": 0.0, "kf1_v2": 0.0}
     params = {"a1u": one["a1u"], "a1y": one["a1y"], "eps1": one["eps1"], "off1": one["off1"],
               "alpha": float(alpha), "beta": two["beta"], "gamma": two["gamma"],
               "eps2": two["eps2"], "off2": two["off2"], "vref": float(vref),
               "n1_rms": noise["n1_rms"], "n2_rms": noise["n2_rms"],
               "t_cmp1_ns": delays["t_cmp1_ns"], "t_cmp2_ns": delays["t_cmp2_ns"],
-              "t_budget_ns": delays["t_budget_ns"]}
+              "t_budget_ns": delays["t_budget_ns"], "kf1_v2": noise.get("kf1_v2", 0.0)}
     from .model import check_params
     check_params(params)
     return params

@@ -20,7 +20,7 @@ TOP = "jormash_model_tb"
 
 # The order of the parameter file (model/jormash_model_tb.sv reads them in this order).
 PARAM_NAMES = ("a1u", "a1y", "eps1", "off1", "alpha", "beta", "gamma", "eps2", "off2", "vref",
-               "n1_rms", "n2_rms", "t_cmp1_ns", "t_cmp2_ns", "t_budget_ns")
+               "n1_rms", "n2_rms", "t_cmp1_ns", "t_cmp2_ns", "t_budget_ns", "kf1_v2")
 STIMULI = ("white", "tone", "dc")
 
 
@@ -32,7 +32,7 @@ def ideal_params(vref=0.8):
     return {"a1u": 0.5, "a1y": 0.5, "eps1": 0.0, "off1": 0.0,
             "alpha": 0.8, "beta": 0.4, "gamma": 0.4, "eps2": 0.0, "off2": 0.0,
             "vref": float(vref), "n1_rms": 0.0, "n2_rms": 0.0,
-            "t_cmp1_ns": 0.0, "t_cmp2_ns": 0.0, "t_budget_ns": 20.0}
+            "t_cmp1_ns": 0.0, "t_cmp2_ns": 0.0, "t_budget_ns": 20.0, "kf1_v2": 0.0}
 
 
 def combine(y1, y2, sign=+1):
@@ -65,8 +65,8 @@ def check_params(params):
         if not math.isfinite(value):
             raise MeasurementError(f"model parameter {name} is not finite")
         values.append(value)
-    if values[PARAM_NAMES.index("n1_rms")] < 0 or values[PARAM_NAMES.index("n2_rms")] < 0:
-        raise MeasurementError("a noise rms is negative")
+    if min(values[PARAM_NAMES.index(name)] for name in ("n1_rms", "n2_rms", "kf1_v2")) < 0:
+        raise MeasurementError("a noise rms or the flicker coefficient is negative")
     return values
 
 
@@ -125,14 +125,14 @@ class Model:
 
         stimulus: 'white' (uniform in +-amplitude FS, seeded), 'tone' (amplitude*sin(2 pi
         signal_bin n / cycles)) or 'dc' (amplitude). leak=False sets eps1 = eps2 = 0;
-        noise=False sets n1_rms = n2_rms = 0. The run's folder is folder/name.
+        noise=False sets n1_rms = n2_rms = kf1_v2 = 0. The run's folder is folder/name.
         """
         params = dict(params)
         check_params(params)
         if not leak:
             params["eps1"] = params["eps2"] = 0.0
         if not noise:
-            params["n1_rms"] = params["n2_rms"] = 0.0
+            params["n1_rms"] = params["n2_rms"] = params["kf1_v2"] = 0.0
         where = self.folder / name
         where.mkdir(parents=True, exist_ok=True)
         write_params(where / "params.txt", params)
@@ -149,7 +149,7 @@ class Model:
             raise MeasurementError("a start state is not finite")
         params = dict(params)
         check_params(params)
-        params["n1_rms"] = params["n2_rms"] = 0.0
+        params["n1_rms"] = params["n2_rms"] = params["kf1_v2"] = 0.0
         where = self.folder / name
         where.mkdir(parents=True, exist_ok=True)
         write_params(where / "params.txt", params)

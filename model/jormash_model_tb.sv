@@ -6,13 +6,14 @@
 module jormash_model_tb;
     import jormash_rng::*;
 
-    localparam int COUNT = 15;
+    localparam int COUNT = 16;
     function automatic string name_of(input int k);
         case (k)
             0: return "a1u";      1: return "a1y";      2: return "eps1";     3: return "off1";
             4: return "alpha";    5: return "beta";     6: return "gamma";    7: return "eps2";
             8: return "off2";     9: return "vref";    10: return "n1_rms";  11: return "n2_rms";
-           12: return "t_cmp1_ns"; 13: return "t_cmp2_ns"; default: return "t_budget_ns";
+           12: return "t_cmp1_ns"; 13: return "t_cmp2_ns"; 14: return "t_budget_ns";
+           default: return "kf1_v2";
         endcase
     endfunction
 
@@ -35,7 +36,7 @@ module jormash_model_tb;
         .a1u(value[0]), .a1y(value[1]), .eps1(value[2]), .off1(value[3]),
         .alpha(value[4]), .beta(value[5]), .gamma(value[6]), .eps2(value[7]), .off2(value[8]),
         .vref(value[9]), .n1_rms(value[10]), .n2_rms(value[11]),
-        .t_cmp1_ns(value[12]), .t_cmp2_ns(value[13]), .t_budget_ns(value[14]),
+        .t_cmp1_ns(value[12]), .t_cmp2_ns(value[13]), .t_budget_ns(value[14]), .kf1_v2(value[15]),
         .v1_start, .v2_start, .noise_seed, .y1, .y2, .v1, .v2, .late1, .late2);
 
     task automatic read_params(input string path);

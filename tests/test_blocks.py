@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_blocks.py: the noise estimate's capacitance readers
+# test_blocks.py: the noise estimate's readers and flicker fit
 # ---------------------------------------------------------------------------
 
 import pytest
@@ -52,3 +52,23 @@ def test_a_netlist_without_the_array_fails(tmp_path):
     netlist.write_text(ARRAY.replace("Cw0 tp vssa 10f", "Cw0 tp vssa ten"))
     with pytest.raises(MeasurementError):
         blocks.array_top_parasitic(netlist)
+
+
+def test_flicker_fit_returns_kf_of_a_one_over_f_spectrum():
+    import numpy as np
+    freq = np.logspace(2, 10, 161)
+    white, kf = (16e-9) ** 2, 1e-11
+    found = blocks.flicker_fit(freq, np.sqrt(white + kf / freq))
+    assert found["kf1_v2"] == pytest.approx(kf, rel=0.01)
+    # The floor is read at 1 MHz, where kf/f still adds 4% of its power.
+    assert found["white1_nv"] == pytest.approx(1e9 * (white + kf / 1e6) ** 0.5, rel=1e-3)
+    flicker, white_part = blocks.input_noise(kf, 100e-6, 0.5, 100, 2e3)
+    assert flicker == pytest.approx((kf * np.log(20)) ** 0.5)
+    assert white_part == pytest.approx(200e-6 * (1900 / 1.28e6) ** 0.5)
+
+
+def test_flicker_fit_of_a_short_spectrum_fails():
+    import numpy as np
+    freq = np.logspace(3, 10, 141)
+    with pytest.raises(MeasurementError):
+        blocks.flicker_fit(freq, np.full(len(freq), 16e-9))

@@ -135,3 +135,30 @@ def test_combine_drops_the_first_cycle():
     y = combine(np.array([1, -1, 1, 1]), np.array([-1, 1, 1, -1]))
     assert list(y) == [1 + 2, -1 + 0, 1 - 2]
     assert list(combine(np.array([1, 1]), np.array([1, -1]), sign=-1)) == [1 + 2]
+
+
+def band_power(y, low_hz, high_hz, fs=2.56e6):
+    """Power of y between low_hz and high_hz from a Hann-windowed periodogram (FS^2)."""
+    window = np.hanning(len(y))
+    spectrum = np.abs(np.fft.rfft((y - y.mean()) * window)) ** 2
+    density = 2 * spectrum / (fs * np.sum(window**2))
+    freq = np.fft.rfftfreq(len(y), 1 / fs)
+    inside = (freq >= low_hz) & (freq <= high_hz)
+    return float(np.sum(density[inside]) * (freq[1] - freq[0]))
+
+
+def test_flicker_term_follows_kf_over_f(model):
+    # kf1/f at stage one's input reaches the combined output as u does: kf1*ln(20)/vref^2 from
+    # 100 Hz to 2 kHz, far above the shaped quantization noise there. 2**18 cycles hold about 195
+    # bins in that band, an estimator scatter near 0.3 dB.
+    params = ideal_params()
+    params["kf1_v2"] = 1e-9
+    y1, y2 = model.run(params, cycles=2**18, stimulus="dc", seed=9, name="flicker")
+    quiet = model.run(ideal_params(), cycles=2**18, stimulus="dc", seed=9, name="flicker0")
+    found = band_power(combine(y1, y2).astype(float), 100, 2000)
+    floor = band_power(combine(*quiet).astype(float), 100, 2000)
+    expected = params["kf1_v2"] * math.log(20) / params["vref"] ** 2
+    print(f"flicker 100 Hz-2 kHz: {10 * math.log10(found / expected):+.2f} dB against kf1*ln(20)/vref^2,"
+          f" floor without it {10 * math.log10(floor / expected):+.1f} dB")
+    assert abs(10 * math.log10(found / expected)) < 1.0
+    assert floor < expected / 100
