@@ -349,3 +349,25 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   crossing).
 - **The startup row was withheld at ss_cold**: the sign-off read 1.17 mV as a figure that lacks
   its unit's prefix. Fix: the bench declares the figure as printed.
+
+## Flicker noise and the held trim code
+
+- **A one-point fit of white + kf/f missed the low band by 12% at 100 Hz.** Fitted from 100 Hz
+  to 100 kHz, the stage-one .noise spectrum gave kf1 = 1.04e-11 V^2 and a 21.9 nV/rtHz floor,
+  against 16.7 nV/rtHz read at 1 MHz and 287 nV/rtHz at 100 Hz (model bench's .noise deck, tt,
+  schematic). Cause: the spectrum falls as about f^-0.86 from 100 Hz to 1 kHz, not f^-1. Fix:
+  the floor is read at 1 MHz and kf1 holds the excess over it from 100 Hz to 2 kHz
+  (kf1 = 1.02e-11 V^2, 5.5 uV rms in that band, same run), so the band that the trim serves is
+  right and the 0.1-10 Hz figure is an extrapolation, labelled so.
+- **The noise deck's sweep now starts at 100 Hz.** Its 1 GH anchors resonate with Cf1 near
+  5 Hz, so no figure is read below 100 Hz; the white integral still starts at 1 kHz.
+- **A held temperature set by `.option temp` did not take.** Stage records at code 16 with
+  `.option temp=-40` after the header read the same coefficients to every digit as at 27 C
+  (-0.0421% delta, tt, schematic). Cause: the header's `.temp 27` card holds over the option.
+  Fix: a second `.temp` card after the header; the same records then read -0.0464% at -40 C and
+  -0.0431% at 125 C.
+- **The stage record's delta does not rest on the time step.** The macro's stage record at tt
+  (codes 0 and the five bit codes, six cycles each, schematic, extracted array) with its maximum
+  step cut fourfold, from the 7.8 ns tran step to 1.95 ns, read delta = -0.0422% at code 16
+  against -0.0418%, -9.2828 against -9.2834% at code 0 and 8.6497 against 8.6546% at code 31
+  (162 against 145 core-seconds). The cut was run once outside CI.
