@@ -203,8 +203,10 @@ def main(argv):
     clock.lap("search")
 
     # The code picked at 27 C, held at the ends of the temperature range (typical corner only)
+    held_cycles = 0
     if float(env["temp"]) == HELD_FROM_C:
         for temp in HELD_AT_C:
+            held_cycles += RAMP_CYCLES + SETTLE_CYCLES + SEGMENT_SETTLE + HELD_CYCLES + 1
             held_rng = np.random.default_rng(SEED_STIMULUS)
             (held_one, _), (held_two, _) = stage_record(env, held_rng, [pick], f"held_{temp:+d}".replace("-", "m"),
                                                         segment_cycles=HELD_CYCLES, temp=temp)
@@ -282,7 +284,7 @@ def main(argv):
     print(f"model_diff_fs = {model_mean - mean:.6f}")
     clock.lap("model_dc")
 
-    clock.report(stage_cycles + circuit_cycles)
+    clock.report(stage_cycles + held_cycles + circuit_cycles)
 
 
 if __name__ == "__main__":
