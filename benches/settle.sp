@@ -28,10 +28,9 @@ jormash settle: stage two's largest integrator step, settling to 0.1% within phi
 *               vcm and no node in common with the circuit here; its op and ac analyses see only
 *               it (the ramped sources here are 0 V at DC), and after them its sources are set to
 *               0, so it lies dead through the transient (settle_ns reads the same as without it).
-*               It reads no device by name (the common-mode loop, which does, is left to the ota2
-*               bench). pm_deg is the smaller of the two phases' margins and, with gain_db, is
-*               withheld when the loop's op output common mode is more than 10 mV from vcm (R6),
-*               as in the ota2 bench. gbw_mhz is the loaded OTA's |A| at 1 MHz in phi2 x 1 MHz.
+*               The common-mode loop is left to the ota2 bench. pm_deg is the smaller of the
+*               two phases' margins and, with gain_db, is withheld when the loop's op output
+*               common mode is more than 10 mV from vcm (R6), as in the ota2 bench. gbw_mhz is the loaded OTA's |A| at 1 MHz in phi2 x 1 MHz.
 .include ../cells/stage2.spice
 
 .param tr=1u          $ supply and level ramp: every node starts at 0 V, a defined state
@@ -81,6 +80,7 @@ XS2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1
 
 * the stage-two OTA's AC loop (ota2 bench): its .control block runs first, then parks it
 .include include/ota2_loop.sp
+.include include/ota_loop_meas.sp
 
 * maximum step 0.25 ns: the settling time reads to about that; (a step of 0.1 ns with a 0.2 ns
 * limit stopped ngspice 45 with "timestep too small" at a clock edge)

@@ -4,7 +4,7 @@ The ideal OTA is a behavioural source whose differential output is vod = u + c*u
 u = A0*(inp - inn), so its small-signal gain at the output level vod is A0*(1 + 2*c*u): with
 c > 0 the gain is lowest on the negative swing, with c < 0 on the positive one. The block must
 print each level's gain (the smaller of the two phases), take the smallest over 0 to +-0.65 V as
-gain_db and the smaller at +-0.8 V as gain_fs_db, and withhold both when the output common mode
+gain_db and the smaller at +-0.815 V as gain_fs_db, and withhold both when the output common mode
 is more than 10 mV from vcm.
 """
 
@@ -95,10 +95,10 @@ def expected_gain_db(vod, c):
     return 20 * math.log10(A0 * (1 + 2 * c * u))
 
 
-NOMINAL = {"m800": -0.8, "m650": -0.65, "m325": -0.325, "p325": 0.325, "p650": 0.65, "p800": 0.8}
+NOMINAL = {"m815": -0.815, "m650": -0.65, "m325": -0.325, "p325": 0.325, "p650": 0.65, "p815": 0.815}
 
 
-@pytest.mark.parametrize("c, worst, worst_fs", [(0.2, "m650", "m800"), (-0.2, "p650", "p800")])
+@pytest.mark.parametrize("c, worst, worst_fs", [(0.2, "m650", "m815"), (-0.2, "p650", "p815")])
 def test_gain_over_swing_takes_the_smallest(tmp_path, c, worst, worst_fs):
     f = run(tmp_path, c)
     assert abs(f["gain_000_db"] - 20 * math.log10(A0)) < 0.1
@@ -118,4 +118,4 @@ def test_common_mode_error_withholds_gain(tmp_path):
     assert "gain_db" not in f
     assert "gain_fs_db" not in f
     assert "gain_m650_db" in f
-    assert "gain_p800_db" in f
+    assert "gain_p815_db" in f

@@ -1,7 +1,7 @@
-* ota1_loop: the stage-one OTA's AC loop bench network (the ota1 bench); its measurement is the
-* shared block ota_loop_meas.sp (included at the end), whose header gives the figures and the
-* switches (ota_full, ota_sat) that the deck sets before including this file. The file adds the
-* instance xloop (its own supply, bias block and vcm source) and the .control block.
+* ota1_loop: the stage-one OTA's AC loop bench network (the ota1 and margins benches). The file
+* adds the instance xloop (its own supply, bias block and vcm source) and nothing else: the ota1
+* deck includes the shared measurement block ota_loop_meas.sp after it, the margins deck reads
+* the op alone.
 * The network: the stage-one OTA loaded by its integrator (real kit MIM caps), in both phases.
 * Copy A holds the phi1 connections (OTA1 holds v1 on Cf1 while stage two samples it on Cs2,
 * 1 kohm switch, and Cs1 is off the virtual ground), copy B the phi2 (integrating) connections
@@ -9,9 +9,9 @@
 * drives both OTAs' gates, as on the chip.
 * Differential loop: Tian's method (series voltage and shunt current injection, two AC runs) at the
 * OTA outputs, where the whole differential loop passes; T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Common-mode loop: the return ratio of the sinks' transconductance: a common-mode current i
-* injected at both sink drains gives H = v(cmc)/i with the loop closed, and T = gm*H/(1 - gm*H),
-* gm being the op transconductance of one side's sinks.
+* Common-mode loop: it closes inside the OTA (outputs, Cc, cmc, sinks), so it is measured from two
+* common-mode current injections, into both outputs (ICMP/ICMN) and into cmc (ICC), and node
+* voltages alone (the measurement block's header gives the return ratio); no device is read.
 * R6: the virtual grounds and cmc have no DC path; 1 GH inductors anchor them at DC (each output to
 * its virtual ground; cmc to its continuous equivalent vout_cm - vcm + vbn, the steady state of
 * the SC CMFB). For the swing (design review R9) the DC values of the series Tian sources VZPD and
@@ -38,8 +38,9 @@ VZNCa mna xna DC 0 AC 0
 VZNDa mna yna DC 0 AC 0
 IZPDa 0 ypa DC 0 AC 0
 IZNDa yna 0 DC 0 AC 0
-ICMPa 0 xoa.sp DC 0 AC 0
-ICMNa 0 xoa.sn DC 0 AC 0
+ICMPa 0 xpa DC 0 AC 0
+ICMNa 0 xna DC 0 AC 0
+ICCa 0 xoa.cmc DC 0 AC 0
 * R6 anchors
 LAPa ypa vgna 1e9
 LANa yna vgpa 1e9
@@ -114,8 +115,9 @@ VZNCb mnb xnb DC 0 AC 0
 VZNDb mnb ynb DC 0 AC 0
 IZPDb 0 ypb DC 0 AC 0
 IZNDb ynb 0 DC 0 AC 0
-ICMPb 0 xob.sp DC 0 AC 0
-ICMNb 0 xob.sn DC 0 AC 0
+ICMPb 0 xpb DC 0 AC 0
+ICMNb 0 xnb DC 0 AC 0
+ICCb 0 xob.cmc DC 0 AC 0
 * R6 anchors
 LAPb ypb vgnb 1e9
 LANb ynb vgpb 1e9
@@ -148,5 +150,3 @@ RBbN bbN 0 1k
 .ends ota1_loop
 
 Xloop ota1_loop
-
-.include ota_loop_meas.sp

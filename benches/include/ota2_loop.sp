@@ -1,20 +1,18 @@
 * ota2_loop: the stage-two OTA's AC loop bench network, shared by the ota2 and settle benches so
-* that the two cannot drift apart; its measurement is the shared block ota_loop_meas.sp (included
-* at the end), whose header gives the figures and the switches (ota_full, ota_sat) that a deck sets
-* before including this file. A deck .includes this file once, before the .control block of its
-* own analyses (ota2: after a short block that sets ota_full; settle: before its transient's
-* block): the file adds the instance xloop (its own supply, bias block and vcm source, so it shares
-* no node with the including deck) and a .control block, which ngspice runs in file order between
-* the deck's blocks.
+* that the two cannot drift apart. A deck .includes this file once and the shared measurement
+* block ota_loop_meas.sp right after it, before the .control block of its own analyses (ota2:
+* after a short block that sets ota_full; settle: before its transient's block): the file adds the
+* instance xloop (its own supply, bias block and vcm source, so it shares no node with the
+* including deck), and the measurement block's .control runs in file order between the deck's
+* blocks.
 * The network: the stage-two OTA loaded by its integrator (real kit MIM caps), in both phases.
 * Copy A holds the phi1 connections, copy B the phi2 (integrating) connections; one bias block
 * from the bench ibias source drives both OTAs' gates, as on the chip.
 * Differential loop: Tian's method (series voltage and shunt current injection, two AC runs) at the
 * OTA outputs, where the whole differential loop passes; T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Common-mode loop: the loop closes inside the OTA (Cc -> cmc -> sinks), so it is measured as the
-* return ratio of the sinks' transconductance (Bode's definition, which Tian's method approximates):
-* a common-mode current i injected at both sink drains gives H = v(cmc)/i with the loop closed,
-* and T = gm*H/(1 - gm*H), gm being the op transconductance of one side's sinks.
+* Common-mode loop: it closes inside the OTA (outputs, Cc, cmc, sinks), so it is measured from two
+* common-mode current injections, into both outputs (ICMP/ICMN) and into cmc (ICC), and node
+* voltages alone (the measurement block's header gives the return ratio); no device is read.
 * R6: the virtual grounds and cmc have no DC path; 1 GH inductors anchor them at DC (each output to
 * its virtual ground; cmc to its continuous equivalent vout_cm - vcm + vbn, the steady state of
 * the SC CMFB). For the swing (design review R9) the DC values of the series Tian sources VZPD and
@@ -42,8 +40,9 @@ VZNCa mna xna DC 0 AC 0
 VZNDa mna yna DC 0 AC 0
 IZPDa 0 ypa DC 0 AC 0
 IZNDa yna 0 DC 0 AC 0
-ICMPa 0 xoa.sp DC 0 AC 0
-ICMNa 0 xoa.sn DC 0 AC 0
+ICMPa 0 xpa DC 0 AC 0
+ICMNa 0 xna DC 0 AC 0
+ICCa 0 xoa.cmc DC 0 AC 0
 * R6 anchors
 LAPa ypa vgna 1e9
 LANa yna vgpa 1e9
@@ -66,8 +65,9 @@ VZNCb mnb xnb DC 0 AC 0
 VZNDb mnb ynb DC 0 AC 0
 IZPDb 0 ypb DC 0 AC 0
 IZNDb ynb 0 DC 0 AC 0
-ICMPb 0 xob.sp DC 0 AC 0
-ICMNb 0 xob.sn DC 0 AC 0
+ICMPb 0 xpb DC 0 AC 0
+ICMNb 0 xnb DC 0 AC 0
+ICCb 0 xob.cmc DC 0 AC 0
 * R6 anchors
 LAPb ypb vgnb 1e9
 LANb ynb vgpb 1e9
@@ -137,5 +137,3 @@ RbdbN bdbN 0 1k
 .ends ota2_loop
 
 Xloop ota2_loop
-
-.include ota_loop_meas.sp

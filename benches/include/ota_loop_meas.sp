@@ -3,41 +3,46 @@
 * The network file defines the instance xloop with the same node and source names in both stages:
 * copy a (phi1 connections, OTA xoa) and copy b (phi2 connections, OTA xob), outputs xp/xn (OTA
 * side of the Tian sources) and yp/yn (network side), virtual grounds vgp/vgn, the R6 anchors
-* LAP/LAN (1 GH, network side of each output to its virtual ground), the Tian sources VZ*/IZ*, the common-mode injection sources ICM*, its own supply Vdd, ibias Ib and vcm Vcms.
-* Switches set by the including deck before the network file:
-*   ota_full : supply_ua and the common-mode loop (a third AC run) with cm_pm_deg; it reads the
-*              sinks' gm by device name (@m...[gm]), which needs the schematic ota.
-*   ota_sat  : the saturation margin of every OTA and bias device and the input-referred offset
-*              (ota1 bench); it reads devices by name too.
-* Without either switch (settle) nothing here reads a device by name.
+* LAP/LAN (1 GH, network side of each output to its virtual ground), the Tian sources VZ*/IZ*,
+* the common-mode injection sources ICMP*/ICMN* (at the outputs) and ICC* (at cmc), its own
+* supply Vdd, ibias Ib and vcm Vcms. Nothing here reads a device by name: every figure comes
+* from node voltages and the bench's own sources, so the block runs on an extracted OTA too.
+* Switch set by the including deck before this file:
+*   ota_full : supply_ua, the offsets and the common-mode loop (AC runs ac3 and ac4).
+* Without it (settle) only the differential loop and the swing are measured.
 * The block:
 *   op at zero swing (level sources 0): out_cm_err_mv (and per phase).
-*   ota_sat: sat_margin_mv, the smallest Vds - Vdsat (PMOS: |Vds| - |Vdsat|) over every amplifying
-*     device of both OTA copies and every device of the bias block at this op, with an echo line
-*     naming the device; the SC CMFB's switches are left out (they carry no DC current and are
-*     not in saturation by design). If any device cannot be read the figure is withheld.
-*     offset_mv: 1000*(v(xpb) - v(xnb)) at this op. The 1 GH anchors close copy b (phi2) in unity
-*     feedback at DC, so its differential output is its input-referred differential offset
-*     (within 1/loop gain, < 0.1%): the figure is the offset of the OTA, positive when the OTA
-*     drives outp above outn with its inputs shorted. offset_phi1_mv the same for copy a
-*     (a second, independent OTA under mismatch draws).
+*   ota_full: offset_mv, 1000*(v(xpb) - v(xnb)) at this op. The 1 GH anchors close copy b (phi2)
+*     in unity feedback at DC, so its differential output is its input-referred differential
+*     offset (within 1/loop gain, < 0.1%): positive when the OTA drives outp above outn with its
+*     inputs shorted. offset_phi1_mv the same for copy a (a second, independent OTA under
+*     mismatch draws).
 *   The differential loop in both phases (Tian's method, AC runs ac1 and ac2: the including deck
 *     runs no AC analysis of its own before this block); gain at zero swing, loop UGF and phase
 *     margin per phase, gbw_mhz (|A| at 1 MHz in phi2 x 1 MHz), tau_phi2_ns.
-*   ota_full: the common-mode loop (AC run ac3) and its margins.
+*   ota_full: the common-mode loop, from two common-mode current injections and node voltages
+*     (design review R26). The loop (outputs, Cc, cmc, sinks, cascodes, outputs) closes inside
+*     the cell, so no break at a port cuts it. Run ac3 injects 1 A into each output (port o: both
+*     outputs, voltage vo = their mean, current 2 A), run ac4 1 A into cmc (port c); the 2x2
+*     impedance matrix of (o, c) is inverted to the admittance Y. The passive coupling of o and c
+*     (Cc, Cs, the sinks' Cgd) is reciprocal; the sinks' gm acting through the cascodes is the
+*     only path from c to o with no path back, so it is Yoc - Yco, and the return ratio of that
+*     path is T = det(Y)/det(Y0) - 1 = -Yco*(Yoc - Yco)/(Yoo*Ycc - Yco^2), Y0 being Y with
+*     Yoc = Yco.
 *   The swing (design review R9): the DC values of the series Tian sources VZPD and VZND are set
 *     to -V/2 in both copies (VZPD lies from the network to outp, VZND from outn to the network),
 *     so that, with the anchors closing each output on its virtual ground at DC, the differential
-*     output sits at about V (AC unchanged), for V = -0.8, -0.65, -0.325, +0.325, +0.65 and
-*     +0.8 V; at each level op, then a one-point AC run at 100 Hz (voltage injection only) reads
+*     output sits at about V (AC unchanged), for V = -0.815, -0.65, -0.325, +0.325, +0.65 and
+*     +0.815 V; at each level op, then a one-point AC run at 100 Hz (voltage injection only) reads
 *     the loaded open-loop gain of both phases; gain_<level>_db is the smaller of the two
 *     (gain_000_db is the zero-swing gain of ac1), swing_<level>_v the differential output that
 *     copy b reached. gain_db is the smallest of the five levels from -0.65 to +0.65 V, printed
 *     only when each of their ops ran (the plot count grew) and its output common mode (both
-*     copies) is within 10 mV of vcm (R6); gain_fs_db, the smaller at the full-scale +-0.8 V
-*     (R18), under the same condition at those two levels; pm_deg (the smaller of the two
-*     phases' zero-swing margins) and cm_pm_deg under the zero-swing condition, as before.
-*     Otherwise the figures are missing and the bench fails.
+*     copies) is within 10 mV of vcm (R6); gain_fs_db, the smaller at full scale, +-(0.8 V plus
+*     three sigma of the comparator's offset, 5 mV) = +-0.815 V (R18, R22), under the same
+*     condition at those two levels; pm_deg (the smaller of the two phases' zero-swing margins)
+*     and cm_pm_deg under the zero-swing condition. Otherwise the figures are missing and the
+*     bench fails.
 *   Last: the Tian sources' DC values and every AC drive are set back to 0, an op at zero swing, and the
 *     instance's supply, ibias and vcm sources are set to 0 V (0 A), so that it lies dead, all at
 *     0 V, through a later transient of the including deck (settle). Powered, its capacitor-only nodes stopped the settle transient
@@ -65,61 +70,13 @@ echo "out_cm_err_mv = $&cmerr"
 echo "cm_phi1_mv = $&cm_a"
 echo "cm_phi2_mv = $&cm_b"
 if $?ota_full
-  let gma = @m.xloop.xoa.xmsp1.msky130_fd_pr__nfet_01v8[gm] + @m.xloop.xoa.xmsp2.msky130_fd_pr__nfet_01v8[gm]
-  let gmb = @m.xloop.xob.xmsp1.msky130_fd_pr__nfet_01v8[gm] + @m.xloop.xob.xmsp2.msky130_fd_pr__nfet_01v8[gm]
-  set gmav = "$&gma"
-  set gmbv = "$&gmb"
   let idd = -1e6*i(v.xloop.vdd)
   echo "supply_ua = $&idd"
-end
-if $?ota_sat
 * offset: copy b (phi2) and copy a (phi1), each in unity feedback through its anchors
   let offb = 1000*(v(xloop.xpb) - v(xloop.xnb))
   let offa = 1000*(v(xloop.xpa) - v(xloop.xna))
   echo "offset_mv = $&offb"
   echo "offset_phi1_mv = $&offa"
-* saturation margin: device paths under xloop (instance.model), NMOS then PMOS
-  set satn = ( $ota_sat_nmos )
-  set satp = ( $ota_sat_pmos )
-  let satmin = 1e6
-  set satdev = "none"
-  set satok = 1
-  foreach dv $satn
-    let vds = -999
-    let vdsat = 999
-    let vds = @m.xloop.{$dv}[vds]
-    let vdsat = @m.xloop.{$dv}[vdsat]
-    if vds = -999
-      set satok = 0
-      echo "cannot read $dv"
-    end
-    let mg = 1000*(vds - vdsat)
-    if mg < satmin
-      let satmin = mg
-      set satdev = "$dv"
-    end
-  end
-  foreach dv $satp
-    let vds = -999
-    let vdsat = 999
-    let vds = @m.xloop.{$dv}[vds]
-    let vdsat = @m.xloop.{$dv}[vdsat]
-    if vds = -999
-      set satok = 0
-      echo "cannot read $dv"
-    end
-    let mg = 1000*(abs(vds) - abs(vdsat))
-    if mg < satmin
-      let satmin = mg
-      set satdev = "$dv"
-    end
-  end
-  if $satok = 1
-    echo "sat_margin_mv = $&satmin"
-    echo "smallest saturation margin at zero swing: xloop.$satdev"
-  else
-    echo "a device could not be read: sat_margin_mv withheld"
-  end
 end
 * run 1: differential voltage injection
 alter @v.xloop.vzpda[acmag] = 1
@@ -142,7 +99,7 @@ alter @i.xloop.iznda[acmag] = 0
 alter @i.xloop.izpdb[acmag] = 0
 alter @i.xloop.izndb[acmag] = 0
 if $?ota_full
-* run 3: common-mode current at the sink drains
+* run 3: common-mode current into both outputs
   alter @i.xloop.icmpa[acmag] = 1
   alter @i.xloop.icmna[acmag] = 1
   alter @i.xloop.icmpb[acmag] = 1
@@ -152,6 +109,12 @@ if $?ota_full
   alter @i.xloop.icmna[acmag] = 0
   alter @i.xloop.icmpb[acmag] = 0
   alter @i.xloop.icmnb[acmag] = 0
+* run 4: current into cmc
+  alter @i.xloop.icca[acmag] = 1
+  alter @i.xloop.iccb[acmag] = 1
+  ac dec 40 100 10g
+  alter @i.xloop.icca[acmag] = 0
+  alter @i.xloop.iccb[acmag] = 0
 end
 let f = frequency
 * Tian, copy a (phi1) and b (phi2)
@@ -173,11 +136,28 @@ let ab = (ac1.v(xloop.xpb)-ac1.v(xloop.xnb))/(ac1.v(xloop.vgpb)-ac1.v(xloop.vgnb
 let aadb = db(aa)
 let abdb = db(ab)
 if $?ota_full
-* common-mode return ratio of the sinks
-  let ha = v(xloop.xoa.cmc)
-  let hb = v(xloop.xob.cmc)
-  let tca = $gmav*ha/(1 - $gmav*ha)
-  let tcb = $gmbv*hb/(1 - $gmbv*hb)
+* common-mode loop, copy a: impedances (port o: 2 A in run 3; port c: 1 A in run 4)
+  let zooa = 0.25*(ac3.v(xloop.xpa) + ac3.v(xloop.xna))
+  let zcoa = 0.5*ac3.v(xloop.xoa.cmc)
+  let zoca = 0.5*(ac4.v(xloop.xpa) + ac4.v(xloop.xna))
+  let zcca = ac4.v(xloop.xoa.cmc)
+  let dza = zooa*zcca - zoca*zcoa
+  let yooa = zcca/dza
+  let ycca = zooa/dza
+  let yoca = -zoca/dza
+  let ycoa = -zcoa/dza
+  let tca = -ycoa*(yoca - ycoa)/(yooa*ycca - ycoa*ycoa)
+* common-mode loop, copy b: impedances (port o: 2 A in run 3; port c: 1 A in run 4)
+  let zoob = 0.25*(ac3.v(xloop.xpb) + ac3.v(xloop.xnb))
+  let zcob = 0.5*ac3.v(xloop.xob.cmc)
+  let zocb = 0.5*(ac4.v(xloop.xpb) + ac4.v(xloop.xnb))
+  let zccb = ac4.v(xloop.xob.cmc)
+  let dzb = zoob*zccb - zocb*zcob
+  let yoob = zccb/dzb
+  let yccb = zoob/dzb
+  let yocb = -zocb/dzb
+  let ycob = -zcob/dzb
+  let tcb = -ycob*(yocb - ycob)/(yoob*yccb - ycob*ycob)
   let tcadb = db(tca)
   let tcbdb = db(tcb)
   let tcaph = 180/pi*cph(tca)
@@ -246,8 +226,8 @@ if abs(cmerr2) > 10
   echo "output common mode is $cmerrv mV from vcm at zero swing: gain_db, pm_deg and cm_pm_deg withheld (R6)"
 end
 * ---- the swing (R9): differential output levels, both phases
-set swname = ( m800 m650 m325 p325 p650 p800 )
-set swhalfn = ( 0.4 0.325 0.1625 -0.1625 -0.325 -0.4 )
+set swname = ( m815 m650 m325 p325 p650 p815 )
+set swhalfn = ( 0.4075 0.325 0.1625 -0.1625 -0.325 -0.4075 )
 set swfull = ( 1 0 0 0 0 1 )
 set okfs = 1
 set gfsv = 1e6
