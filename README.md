@@ -85,10 +85,10 @@ is in the bench), **S** schematic, **E** extracted, **M** model (thermal noise a
 | startup | 2.33 mV (ff_hot) | <= 50 mV | 47.7 mV | T, bench startup |
 | stage2_settling | 74.7 ns (ss_cold) | <= 150 ns | 75 ns | S with E, bench settle |
 | ota1_gain, ota2_gain | 66.16 dB (ss_cold) | >= 60 dB | 6.2 dB | S, benches ota1, ota2 |
-| ota1/2_gain_fs (own, +-0.8 V) | 60.90 dB (ff, 1.62 V, 125 C) | >= 60 dB | 0.9 dB | S, benches ota1, ota2 |
+| ota1/2_gain_fs (own, +-0.815 V) | 60.14 dB (ff, 1.62 V, 125 C) | >= 60 dB | 0.14 dB | S, benches ota1, ota2 |
 | ota1/2_phase_margin | 68.65 deg (ota1, ff_hot) | >= 60 deg | 8.7 deg | S |
-| ota1/2_cm_phase_margin | 76.80 deg (ota2, tt) | >= 45 deg | 31.8 deg | S |
-| ota_sat_margin (own) | 75.6 mV (ss_cold) | >= 50 mV | 25.6 mV | S, bench ota1 |
+| ota1/2_cm_phase_margin | 70.32 deg (ota2, tt) | >= 45 deg | 25.3 deg | S |
+| ota_sat_margin (own) | 75.6 mV (ss_cold) | >= 50 mV | 25.6 mV | S, bench margins (signoff/margins.toml) |
 | ota1_offset_sigma (own) | 0.703 mV (tt, 30 draws) | <= 1 mV | 0.30 mV | S, bench ota1 |
 | y_setup, y_hold (own) | 172.0 ns (ss_cold, 125 C), 205.0 ns (ff_hot, -40 C) | >= 25 ns | 147 ns | T, bench ytiming |
 | logic_bench, logic_reset | 0 failures, 0 unknown bits | 0 | - | RTL in Icarus |

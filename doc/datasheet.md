@@ -59,7 +59,8 @@ the following pins.
 | input, differential | -1 | | +1 | FS (1 FS = Vref = 0.8 V) |
 
 The input range is the range over which the OTA gain rows hold: at full scale stage one swings
-+-0.8 V differential, and both OTAs keep at least 60 dB there at every corner and at ff and ss,
++-0.8 V differential, and +-0.815 V with three sigma of the comparator's 5 mV offset, which stage
+one's integrator absorbs; both OTAs keep at least 60 dB there at every corner and at ff and ss,
 1.62 V, 125 C (section 6). Sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Five more crossings are run
 outside CI (`crossings/README.md`).
@@ -131,11 +132,11 @@ own; the others are the locked specification's.
 | startup | output common mode from vcm 25 cycles after the supply ramp | 1.17 to 2.33 mV over the corners | | | <= 50 mV | transistors, extracted |
 | stage2_settling | stage two's largest step to 0.1 % | - | 74.7 ns | - | <= 150 ns | schematic, extracted array |
 | ota1_gain, ota2_gain | smallest loaded DC gain over 0 to +-0.65 V | 68.7 dB | 66.2 dB | 69.3 dB | >= 60 dB | schematic |
-| ota1/2_gain_fs (own) | the same at +-0.8 V, the full-scale swing | 68.0 dB | 65.1 dB | 67.2 dB | >= 60 dB | schematic |
-| (own, crossings) | gain over the swing / at +-0.8 V, ff and ss at 1.62 V, 125 C | - | 65.67 / 61.39 dB | 65.85 / 60.90 dB | >= 60 dB | schematic |
+| ota1/2_gain_fs (own) | the same at +-0.815 V, the full-scale swing with the comparator's offset | 67.8 dB | 64.9 dB | 66.8 dB | >= 60 dB | schematic |
+| (own, crossings) | gain over the swing / at +-0.815 V, ff and ss at 1.62 V, 125 C | - | 65.67 / 60.68 dB | 65.85 / 60.14 dB | >= 60 dB | schematic |
 | ota1/2_phase_margin | smaller of phi1 and phi2 | >= 68.7 deg over the corners | | | >= 60 deg | schematic |
-| ota1/2_cm_phase_margin | common-mode loop, smaller phase | >= 76.8 deg over the corners | | | >= 45 deg | schematic |
-| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing | 82.8 mV | 75.6 mV | 81.2 mV | >= 50 mV | schematic |
+| ota1/2_cm_phase_margin | common-mode loop from two injections and node voltages, smaller phase | >= 70.3 deg over the corners | | | >= 45 deg | schematic |
+| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing (margins configuration) | 82.7 mV | 75.6 mV | 81.2 mV | >= 50 mV | schematic |
 | ota1_offset_sigma (own) | OTA1 input-referred offset, one sigma, 30 draws | 0.703 mV | - | - | <= 1 mV | schematic |
 | clkgen_gap_after_delay (own) | delayed phase falls before the other rises, -40 and 125 C | >= 2.81 ns over the corners | | | >= 1 ns | schematic |
 | y_setup, y_hold (own) | section 4 | >= 172.0 / 205.0 ns over the corners | | | >= 25 ns | transistors, extracted |

@@ -349,3 +349,20 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   crossing).
 - **The startup row was withheld at ss_cold**: the sign-off read 1.17 mV as a figure that lacks
   its unit's prefix. Fix: the bench declares the figure as printed.
+
+## The OTA benches on an extraction
+
+- **The common-mode loop's margin read 5.7-7 deg high** (design review R26; ota1 loop network,
+  copy phi1, schematic). It was the return ratio of the sinks' op gm, read by device name, which
+  an extraction renumbers. Fix: two common-mode current injections, into both outputs and into
+  cmc, and node voltages only; the sinks' path is the non-reciprocal part of the 2x2 admittance.
+  In phi1 at tt the old read 91.0 deg at 26.1 MHz, the new 84.3 deg at 23.8 MHz, and a Tian
+  break cut into the sinks' gate wire of a copy of the cell 84.95 deg at 24.0 MHz; at ss_cold
+  91.4, 84.3 and 84.9 deg. Rows at tt (old / new): ota1 88.3 / 80.5 deg, ota2 76.8 / 70.3 deg; at ss_cold ota1
+  88.9 / 81.1, ota2 79.0 / 71.8 deg.
+- **The saturation margins read devices by name**, so they left the macro's configuration for
+  signoff/margins.toml (kind models, schematic only: kind analog holds each row to an
+  extraction and fails it on a cell with no layout). Same figures: 82.7 / 75.6 / 81.2 mV.
+- **Full-scale gain at +-0.815 V** (0.8 V and three sigma of the comparator's 5 mV offset, R22):
+  60.14 dB at ff, 1.62 V, 125 C and 60.68 dB at ss, 1.62 V, 125 C, both OTAs (schematic), met
+  with 0.14 dB to spare; at +-0.8 V it read 60.90 dB.
