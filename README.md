@@ -42,8 +42,9 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
   mismatch samples and the tone bench (five whole-circuit records side by side) at tt, about
   25 minutes on 8 cores.
 - The tests, as CI runs them: `make test`. It runs the measurement code's tests (pytest), draws
-  the trim array (`make layout`), runs the whole sign-off of both configurations
-  (`signoff run signoff/trim_array.toml`, then `signoff run signoff/jormash.toml`), prints each
+  the trim array (`make layout`), runs the whole sign-off of the three configurations
+  (`signoff run signoff/trim_array.toml`, `signoff/margins.toml`, the OTA and bias saturation
+  margins on the schematic, about 0.1 core-minutes, then `signoff/jormash.toml`), prints each
   bench's core-minutes and cycles (`tools/ci_time.py`) and then the open items.
 - Also: `make blocks` (each block's bench, `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim`
   (bench `macro` at three corners under 20 mismatch samples each, outside CI, about 750
