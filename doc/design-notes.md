@@ -360,6 +360,9 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   break cut into the sinks' gate wire of a copy of the cell 84.95 deg at 24.0 MHz; at ss_cold
   91.4, 84.3 and 84.9 deg. Rows at tt (old / new): ota1 88.3 / 80.5 deg, ota2 76.8 / 70.3 deg; at ss_cold ota1
   88.9 / 81.1, ota2 79.0 / 71.8 deg.
+  With every one of the OTA's 50 instances renamed, as an extraction renumbers them, the ota1
+  bench at tt read the same figures (cm_pm_deg 80.50, gain_fs_db 67.83 dB). The bench reaches
+  the cell's inner net cmc by name, so the drawn OTA must label cmc in its top cell.
 - **The saturation margins read devices by name**, so they left the macro's configuration for
   signoff/margins.toml (kind models, schematic only: kind analog holds each row to an
   extraction and fails it on a cell with no layout). Same figures: 82.7 / 75.6 / 81.2 mV.
