@@ -371,3 +371,23 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   step cut fourfold, from the 7.8 ns tran step to 1.95 ns, read delta = -0.0422% at code 16
   against -0.0418%, -9.2828 against -9.2834% at code 0 and 8.6497 against 8.6546% at code 31
   (162 against 145 core-seconds). The cut was run once outside CI.
+
+## The OTA benches on an extraction
+
+- **The common-mode loop's margin read 5.7-7 deg high** (design review R26; ota1 loop network,
+  copy phi1, schematic). It was the return ratio of the sinks' op gm, read by device name, which
+  an extraction renumbers. Fix: two common-mode current injections, into both outputs and into
+  cmc, and node voltages only; the sinks' path is the non-reciprocal part of the 2x2 admittance.
+  In phi1 at tt the old read 91.0 deg at 26.1 MHz, the new 84.3 deg at 23.8 MHz, and a Tian
+  break cut into the sinks' gate wire of a copy of the cell 84.95 deg at 24.0 MHz; at ss_cold
+  91.4, 84.3 and 84.9 deg. Rows at tt (old / new): ota1 88.3 / 80.5 deg, ota2 76.8 / 70.3 deg; at ss_cold ota1
+  88.9 / 81.1, ota2 79.0 / 71.8 deg.
+  With every one of the OTA's 50 instances renamed, as an extraction renumbers them, the ota1
+  bench at tt read the same figures (cm_pm_deg 80.50, gain_fs_db 67.83 dB). The bench reaches
+  the cell's inner net cmc by name, so the drawn OTA must label cmc in its top cell.
+- **The saturation margins read devices by name**, so they left the macro's configuration for
+  signoff/margins.toml (kind models, schematic only: kind analog holds each row to an
+  extraction and fails it on a cell with no layout). Same figures: 82.7 / 75.6 / 81.2 mV.
+- **Full-scale gain at +-0.815 V** (0.8 V and three sigma of the comparator's 5 mV offset, R22):
+  60.14 dB at ff, 1.62 V, 125 C and 60.68 dB at ss, 1.62 V, 125 C, both OTAs (schematic), met
+  with 0.14 dB to spare; at +-0.8 V it read 60.90 dB.
