@@ -31,14 +31,15 @@ test: measure-tests signoff pending
 measure-tests:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration: the drawn trim array's own (kind analog: DRC, LVS, extraction, its range)
+# Every configuration: the drawn cells' own (kind analog: DRC, LVS, extraction, one row each)
 # and the OTA and bias margins on the schematic first, since they are short, then the macro's.
 # All run even if one fails; make fails at the end.
 signoff: rtl layout
 	status=0; signoff run signoff/trim_array.toml || status=1; \
+	signoff run signoff/tgate.toml || status=1; \
 	signoff run signoff/margins.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
-	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/margins build/signoff/jormash || status=1; exit $$status
+	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/tgate build/signoff/margins build/signoff/jormash || status=1; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

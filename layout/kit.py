@@ -82,6 +82,33 @@ class Drawing:
         self.rect("npc", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.mcon(x, y)
 
+    # ---- devices
+    def contact_row(self, y, x1, x2):
+        """licons along a source/drain row centred at y from x1 to x2, li over them, mcon on
+        every other one and a metal-1 strip."""
+        n = max(1, int((x2 - x1 - 0.4 - 0.17) / 0.34) + 1)
+        x0 = (x1 + x2) / 2 - (n - 1) * 0.17
+        for i in range(n):
+            self.sq("licon", x0 + i * 0.34, y, 0.17)
+        self.rect("li", min(x1 + 0.1, x0 - 0.165), y - 0.085, max(x2 - 0.1, x0 + (n - 1) * 0.34 + 0.165), y + 0.085)
+        for i in range(0, n, 2):
+            self.sq("mcon", x0 + i * 0.34, y, 0.17)
+        self.rect("m1", min(x1 + 0.1, x0 - 0.145), y - 0.15, max(x2 - 0.1, x0 + (n - 1) * 0.34 + 0.145), y + 0.15)
+
+    def mos(self, x1, y0, w, l, imp, sd=0.29):
+        """One finger with its gate across x: a source/drain row, the gate, a source/drain row,
+        each row contacted. The gate's poly ends 0.13 beyond the diffusion; the caller draws
+        its connector. sd = 0.29 is the ad = 0.29 w of the schematics. Returns the rows' and
+        the gate's centres."""
+        x2 = x1 + w
+        self.rect("diff", x1, y0, x2, y0 + 2 * sd + l)
+        self.rect("poly", x1 - 0.13, y0 + sd, x2 + 0.13, y0 + sd + l)
+        self.rect(imp, x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + 2 * sd + l + 0.125)
+        ya, yb = y0 + sd / 2, y0 + 1.5 * sd + l
+        self.contact_row(ya, x1, x2)
+        self.contact_row(yb, x1, x2)
+        return ya, y0 + sd + l / 2, yb
+
     # ---- output
     def write(self):
         gds = ROOT / "build" / "gds" / f"{self.name}.gds"

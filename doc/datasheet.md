@@ -93,7 +93,7 @@ mismatch sample, and `make trim` runs it over 20 samples a corner.
 
 1. A stage record of the macro's transistors (stage one driving stage two, the extracted array)
    steps the trim code through 0, 1, 2, 4, 8 and 16 under a seeded input. Least squares on the
-   integrators' charge steps gives stage one's coefficients (a1u, a1y, eps1, offset) and stage
+   integrators' charge steps gives stage one's coefs (a1u, a1y, eps1, offset) and stage
    two's (alpha for each code, beta, gamma, eps2). delta(code) = alpha(code)*a1y/gamma - 1 for
    all 32 codes follows by superposing the bits. A comparator run gives the decision time and
    `.noise` runs give the thermal noise estimate.
@@ -143,6 +143,7 @@ own; the others are the locked specification's.
 | logic_bench, logic_reset | jormash_dig against a reference sinc3 of the model's stream; unknown bits after reset | 0 failures; 0 | - | - | 0 | RTL in Icarus |
 | flow rows | route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5 % derate | 0; +19.92 / +0.825 ns; +19.97 / +0.193 ns | - | - | 0; >= 0 | routed |
 | array_range | the array alone, the smaller range from mid code (trim_array configuration) | 8.69 % | 9.64 % | 7.79 % | >= 6 % | extracted |
+| tgate_ron (own) | the drawn switch alone, largest R_on over 0.4 to 1.2 V (tgate configuration; G1) | 1.02 kohm | 3.05 kohm | 0.47 kohm | <= 3.7 kohm | extracted |
 
 Beside the rows, run M1 (tt, nominal) reads a comparator decision of 1.5 ns against a phase
 budget of 189 ns, a noise estimate of 111 uV rms a cycle at stage one's output and 263 uV at
@@ -199,6 +200,17 @@ at the array's centre).
 - Below the buses sit the tgate_trim switches, one slice for each bit and side, p slices left
   and n slices right, mirrored, and the five code inverters.
 
+The transmission gate is drawn by `layout/tgate.py` (9.8 x 4.3 um, 42 um2) and is
+clean in Magic and KLayout DRC and matches in netgen LVS; its extraction adds 9.2 fF of wiring.
+The nfet (7/0.15) sits above a ptap rail (vssa) and the pfet (7/0.35) below an ntap rail (vdda),
+both lvt and with their gates across; the inner rows of both devices share one metal-1 plate (a)
+and the outer rows are joined by three metal-2 straps (b). The gates' contacts sit at opposite
+ends, en left and enb right. Its row limit is the switch budget R_on*C <= 2 ns on Cs2 at mid
+code (529 fF), the largest capacitor one switch charges across the signal swing: 3.7 kohm. At
+0.8 V it reads 0.26, 1.43 and 0.21 kohm at tt, ss_cold and ff_hot (G1).
+
+![The drawn transmission gate](img/tgate.png)
+
 ## 9. Limits of this datasheet
 
 - Noise figures are `.noise` estimates: kT/C at the typical MIM capacitance at every corner, and
@@ -231,6 +243,7 @@ Each figure above names one of these runs.
 | S1 | `signoff sim signoff/jormash.toml settle --corner ss_cold --samples 0` | 0d75069 |
 | Y1 | `signoff sim signoff/jormash.toml ytiming` (every corner at -40 and 125 C) | f806ea5 |
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
+| G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | (this branch) |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
