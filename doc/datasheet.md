@@ -243,7 +243,7 @@ Each figure above names one of these runs.
 | S1 | `signoff sim signoff/jormash.toml settle --corner ss_cold --samples 0` | 0d75069 |
 | Y1 | `signoff sim signoff/jormash.toml ytiming` (every corner at -40 and 125 C) | f806ea5 |
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
-| G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | (this branch) |
+| G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
