@@ -143,6 +143,7 @@ own; the others are the locked specification's.
 | logic_bench, logic_reset | jormash_dig against a reference sinc3 of the model's stream; unknown bits after reset | 0 failures; 0 | - | - | 0 | RTL in Icarus |
 | flow rows | route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5 % derate | 0; +19.92 / +0.825 ns; +19.97 / +0.193 ns | - | - | 0; >= 0 | routed |
 | array_range | the array alone, the smaller range from mid code (trim_array configuration) | 8.69 % | 9.64 % | 7.79 % | >= 6 % | extracted |
+| clkgen_gap (own) | the drawn clock generator alone, smaller non-overlap gap, 150 fF a line (clkgen configuration; G2) | 7.71 ns | 9.06 ns | 7.84 ns | >= 4 ns | extracted |
 | tgate_ron (own) | the drawn switch alone, largest R_on over 0.4 to 1.2 V (tgate configuration; G1) | 1.02 kohm | 3.05 kohm | 0.47 kohm | <= 3.7 kohm | extracted |
 
 Beside the rows, run M1 (tt, nominal) reads a comparator decision of 1.5 ns against a phase
@@ -211,6 +212,18 @@ code (529 fF), the largest capacitor one switch charges across the signal swing:
 
 ![The drawn transmission gate](img/tgate.png)
 
+The clock generator is drawn by `layout/clkgen.py` (182.5 x 33.8 um) and is clean in Magic and
+KLayout DRC and matches in netgen LVS; its extraction adds 350 fF of wiring. Each gate is one
+column, its nfet above a ptap rail (vssa) and its pfet below an ntap rail (vdda); every terminal
+reaches one metal-3 track a net in the channel between the rows through a metal-2 line. Phase
+one's columns run left of the input inverters in reverse order and phase two's right, so the
+phase lines mirror each other. The outputs' wiring, phase one / phase two: phi 6.58 / 6.61 fF,
+phib 6.61 / 6.53, phid 19.9 / 21.1 (each crosses to the other phase's NOR), phidb 6.51 / 5.28 fF,
+against the 150 fF of switch gates on each line. Its row limit is the architecture's
+non-overlap budget, gap >= 4 ns (G2).
+
+![The drawn clock generator](img/clkgen.png)
+
 ## 9. Limits of this datasheet
 
 - Noise figures are `.noise` estimates: kT/C at the typical MIM capacitance at every corner, and
@@ -228,7 +241,8 @@ code (529 fF), the largest capacitor one switch charges across the signal swing:
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.
-- Only the trim array is drawn. The OTAs, comparators, switches and clock generator are
+- The macro's benches simulate only the trim array's extraction; the transmission gate and
+  the clock generator are drawn and signed off alone. The OTAs, comparators and bias are
   schematic with estimated wire loads.
 
 ## 10. Runs
@@ -244,6 +258,7 @@ Each figure above names one of these runs.
 | Y1 | `signoff sim signoff/jormash.toml ytiming` (every corner at -40 and 125 C) | f806ea5 |
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
+| G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | (this branch) |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
