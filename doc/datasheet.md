@@ -258,7 +258,7 @@ Each figure above names one of these runs.
 | Y1 | `signoff sim signoff/jormash.toml ytiming` (every corner at -40 and 125 C) | f806ea5 |
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
-| G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | (this branch) |
+| G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | 69cf5d7 |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
