@@ -391,3 +391,11 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 - **Full-scale gain at +-0.815 V** (0.8 V and three sigma of the comparator's 5 mV offset, R22):
   60.14 dB at ff, 1.62 V, 125 C and 60.68 dB at ss, 1.62 V, 125 C, both OTAs (schematic), met
   with 0.14 dB to spare; at +-0.8 V it read 60.90 dB.
+
+## The drawn clock generator
+
+- **Metal-3 minimum area failed in DRC** (Magic 21, KLayout 7 places) on the tracks of nets that
+  have one line only (the phase outputs and a few single-load nets): a track as long as its one
+  via2 landing is 0.11 um2, under the 0.24 um2 minimum. Fix: every track is at least 0.8 um long.
+  On the extraction the locked clkgen_gap_after_delay figure reads 3.23 ns at its worst (ff_hot,
+  -40 C), against 2.81 ns on the schematic.
