@@ -5,7 +5,9 @@
 * ibias: 10 uA flows INTO this pin (bench: 10 Mohm || 1 pF current source from vdda).
 * Five 10 uA branches (reference, vbp, vcasp, vcasn, vbn): 50 uA in all, ibias included.
 * No self-biased loop: every branch is fed, directly or through vbp, from the reference diode,
-* so there is no zero-current state and no start-up circuit.
+* so there is no zero-current state. The start-up branch exists for speed alone: vbp carries the
+* gates of all sixteen OTA top sources (about 7,700 um2), which one 10 uA branch pulls down by
+* 1.2 V in 7 us at 1.62 V, -40 C, and vcasn and vbn wait on vbp.
 * The outputs drive gates only (both OTAs tie to them). vbn and vbp come from self-cascoded
 * diodes built from the OTA's own unit devices (NMOS W=13.5 L=2, PMOS W=96 L=4, 10 uA each; cascodes
 * at the OTA's cascode current density), so the OTA's mirrors copy these branches at equal Vds
@@ -32,4 +34,17 @@ XMP4 pc4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192
 XMPC4 vbn vcasp pc4 vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ its cascode
 XMNC4 vbn vcasn nc4 vssa sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ NMOS cascode at the OTA's density (10 uA in W=24, L=1)
 XMN4 nc4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ NMOS mirror unit, as the OTA's tail and sinks (W=13.5 L=2), at the sinks' Vds
+* start-up: pulls vbp down until a copy of the top sources carries half its final current, then latches off
+* While sux is high, XMSU pulls vbp down and XMSS lets the reference copy XMSR hold sud low. Once vbp has
+* fallen, the detector XMSD outruns XMSR, sud rises, sux falls and XMSS cuts XMSR: the latch holds sud at
+* vdda and sux at vssa, and every start-up device then has zero Vgs or zero Vds (leakage only).
+* With sux high, a low vbp trips it, so the branch has one stable state and no way to stay on.
+XMSU vbp sux vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down: 180 uA at 1.62 V, -40 C, 18 times the diode branch; L=0.5, not minimum, for less leakage at 125 C with vbp on its drain
+XMSD sud vbp vdda vdda sky130_fd_pr__pfet_01v8 w=19.2 l=4 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ detector: the top-source unit at 1/5 of its W (plain pfet, L=4, so that it tracks the top sources at every corner): 2 uA with vbp at its final value
+XMSR sud ibias sur vssa sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ reference copy, W/L 1/10 of the reference diode's: 1 uA, so the latch trips at half the detector's final current, vbp 20-35 mV above its final value
+XMSS sur sux vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch under the reference copy: opens as the latch trips, so that sud ends at vdda with no current
+XMSIP sux sud vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, sud to sux: small, it drives two gates only
+XMSIN sux sud vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, NMOS half
+XMSC1 vssa sud vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ capacitor holding sud at vssa while the supply ramps: without it the detector's drain junction lifted sud, and the latch started off
+XMSC2 vdda sux vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ capacitor that lifts sux with the supply, so that the latch starts on
 .ends bias

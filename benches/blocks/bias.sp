@@ -6,15 +6,21 @@
 * each OTA's supply current, and the headroom of the OTA's mirrors (sink Vds, tail Vds, top-source
 * Vsd). The OTAs sit as in their loops: inputs at DC through 1 GH inductors from their outputs,
 * CMFB node anchored to its continuous equivalent (design review R6), phi2 (integrating) state.
-Vddb vddb 0 {vdd}
-Vdd1 vdd1 0 {vdd}
-Vdd2 vdd2 0 {vdd}
+* Then the wake-up: a transient from all-zero, supplies, ibias and vcm ramping over the macro's
+* 6 cycles (2.34 us). wake_cycles: cycles after the ramp's end until vbp, vcasp, vcasn and vbn stay
+* within 10 mV of their operating point. startup_ua: the bias block's supply current 10-12 us
+* after the start, less its operating-point value: what the start-up branch still draws.
+* The operating point itself holds the start-up branch off (its only stable state).
+* supplies: the DC value for op, the ramp for tran
+Vddb vddb 0 dc {vdd} pwl(0 0 2.34375u {vdd})
+Vdd1 vdd1 0 dc {vdd} pwl(0 0 2.34375u {vdd})
+Vdd2 vdd2 0 dc {vdd} pwl(0 0 2.34375u {vdd})
 * reference current into the ibias pin, drawn from the bias block's own supply so that it counts
-Ib vddb ibias 10u
+Ib vddb ibias dc 10u pwl(0 0 2.34375u 10u)
 Rib vddb ibias 10meg
 Cib vddb ibias 1p
 Xbias ibias vbn vbp vcasn vcasp vddb 0 bias
-Vcms vcms 0 0.8
+Vcms vcms 0 dc 0.8 pwl(0 0 2.34375u 0.8)
 Rcm vcms vcm 100
 Ccm vcm 0 100p
 Xo1 vgp1 vgn1 op1 on1 vcm vbn vbp vcasn vcasp 0 vdd1 vdd1 0 vdd1 0 ota
@@ -50,5 +56,22 @@ echo "sink_vds_v = $&sink"
 echo "tail_vds_v = $&tail"
 echo "top_vsd_v = $&topsd"
 echo "out_cm_err_mv = $&cmerr"
+* wake-up from the ramp
+set vbp0 = "$&v(vbp)"
+set vcasp0 = "$&v(vcasp)"
+set vcasn0 = "$&v(vcasn)"
+set vbn0 = "$&v(vbn)"
+set ib0 = "$&i(vddb)"
+tran 2n 12u
+let e = abs(v(vbp) - $vbp0)
+let e = 0.5*(e + abs(v(vcasp) - $vcasp0) + abs(e - abs(v(vcasp) - $vcasp0)))
+let e = 0.5*(e + abs(v(vcasn) - $vcasn0) + abs(e - abs(v(vcasn) - $vcasn0)))
+let e = 0.5*(e + abs(v(vbn) - $vbn0) + abs(e - abs(v(vbn) - $vbn0)))
+meas tran tw when e=0.01 fall=last
+meas tran ilate avg i(vddb) from=10u to=12u
+let wake = (tw - 2.34375u)/390.625n
+let su = 1e6*($ib0 - ilate)
+echo "wake_cycles = $&wake"
+echo "startup_ua = $&su"
 .endc
 .end

@@ -69,9 +69,8 @@ XS2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(y1) v(y2) v(vcm) v(vdda)
 * 16 cycles of ramp and settling (start at 16*tclk), then 16 cycles: samples n = 0..16.
-* The fit starts late because at ss, 1.62 V, -40 C, low capacitors, vbp slews on the OTAs'
-* top-source gates for about 6 cycles, and the DAC charge that piles up meanwhile rails both
-* integrators until cycle 13. At ff, 125 C the ramp can leave stage two near 1.2 V for a few cycles.
+* The fit starts where the first bias block, without its start-up branch, had let both
+* integrators leave the rails at ss, 1.62 V, -40 C, low capacitors (cycle 13); the rows keep it.
 tran 1n 13u 0 2n
 let t0 = 16*390.625e-9
 let n = 0

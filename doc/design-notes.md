@@ -340,8 +340,22 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   at tt**, on the final OTA with the fit from cycle 10. Cause: the bias starts late. Its one
   10 uA branch pulls vbp against the larger top-source gates, vcasn sits near 0.25 V until cycle
   5-6, and both integrators rail until cycles 12-13. Fix: the stage bench fits from cycle 16
-  (3.21 and 1.00 mV), kept as the row stage_two_step_ss_cold. The circuit is unchanged
-  (signoff/pending, bias_wakeup).
+  (3.21 and 1.00 mV), kept as the row stage_two_step_ss_cold. Mended since: see the next entry.
+- **The bias woke 4-5 cycles after a 1 us supply ramp at ss, 1.62 V, -40 C, low capacitors**
+  (vbp within 10 mV at 8.0 T, the ramp ending at 2.6 T; v1 and v2 railed in cycles 7-13; stage
+  bench, schematic). Cause: the supply ramp drags vbp up with the top sources' gates (about
+  7,700 um2 tied to vdda through their channels), and the one 10 uA branch then pulls it back
+  down by 1.2 V; vcasn and vbn wait on vbp's copies. Fix: a start-up branch in the bias block, a
+  pull-down on vbp held on by a latch until a 1/5 copy of the top-source unit carries half its
+  final current, then latched off with every start-up device at zero Vgs or Vds. All four bias
+  lines now sit within 10 mV of their final value at the ramp's end (6-cycle ramp: tt, ss_cold,
+  ff_hot and the crossings ss_cold_caplow, ss_hot_lowv, ff_hot_lowv, ff_cold_highv) and the
+  integrators no longer rail (largest |v1|, |v2| under 0.5 V from cycle 8); bias bench: wake-up
+  -0.01 / +0.03 cycles after the ramp at ss_cold / ff_hot, the branch's current after it 0 and
+  -3e-5 uA; stage bench res2 2.26 mV at ss_cold, 4.50 mV at ss_cold_caplow, 5.20 mV at ff_hot;
+  startup bench 1.17 mV at ss_cold (schematic). Without its two gate capacitors the latch
+  started in its off state and the wake-up was as late as before: the detector's drain junction
+  lifts sud with the supply.
 - **stage2_settling read 1000 ns at ff_hot** (step -0.01 V) on the final OTA. Cause: in cycles
   4-9, after the bias woke, CMP1 read the held +10 mV as negative, so stage two's state crept the
   wrong way; v1 itself held 10.00-10.03 mV, and why the comparator misread it was not found. Fix:
