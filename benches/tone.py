@@ -8,7 +8,7 @@ extraction).
 
 Five records run side by side, each its own one-thread ngspice process: the whole macro
 (benches/include/surround.sp, the combiner of benches/include/combiner.sp as logic), mid trim
-code 16, u = 0.5 (-6 dBFS), noiseless transient from a supply ramp. Each record discards 64
+code 16, u = 0.5 (-6 dBFS), noiseless transient from a supply ramp. Each record discards 8
 cycles, then keeps 512 cycles of the combined stream and of stage one's own stream y1.
 - The tone is bin 1 of 512 (5000 Hz): odd and coprime with the record (review R1); its third
   harmonic (15 kHz) lies in the 20 kHz band (bin 4).
@@ -21,7 +21,7 @@ cycles, then keeps 512 cycles of the combined stream and of stage one's own stre
 Spread (tests/test_tone_estimator.py, the model's streams at the design's typical parameters,
 this length, bin and count): the pooled figure lies within -2.4/+1.9 dB of a 2**15-sample truth
 at 5078 Hz, 5-95% of 60 sets (-2.7/+2.4 dB over 100 sets; four records: -3.3/+2.0 dB).
-Time: 583 cycles a record (6 ramp + 64 + 512 + 1); the five run at once on five cores.
+Time: 527 cycles a record (6 ramp + 8 + 512 + 1); the five run at once on five cores.
 
 Options (development only, never in the configuration): --length, --skip and --records shorten
 the run to check the plumbing; the figure of a short record says nothing.
@@ -115,7 +115,7 @@ def finish(folder, process, log):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--length", type=int, default=512)
-    parser.add_argument("--skip", type=int, default=64)
+    parser.add_argument("--skip", type=int, default=8)
     parser.add_argument("--records", type=int, default=5)
     args = parser.parse_args()
     env = environment()

@@ -336,6 +336,17 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   0.000244 / 0.000122 FS and the fitted gain by 0.0003 / 0.0001 / 0.0005 % at tt / ss_cold /
   ff_hot (one 32-cycle run a corner read at both window positions), under a tenth of the rows'
   margins.
+- **Three settling cycles in place of eight before the macro's window, three in place of six
+  before the stage record, eight in place of 64 discarded by each tone record**, once the bias
+  start-up branch woke the bias at the ramp's end. One whole-circuit run a corner (code 16,
+  u = 0.3, schematic, window read from cycles 0-8 after the ramp): windows 3 and 8 cycles after
+  the ramp read the fitted gain 0.0003 / 0.0005 / 0.0001 % apart at tt / ss_cold / ff_hot and the
+  mean within one step of the window's resolution (0.000122 FS; 0, 1 and 0 steps). Stage record,
+  schematic: 3 against 6 settling cycles moved delta at code 16 by 0.0001 % and at code 31 by
+  0.0055 % at ff_hot; 2 against 6 moved them by 0.0024 % and 0.0077 % at ss_cold, inside the
+  0.009 % that the record's own length change moved them. The output common mode still keeps
+  2/3 of its error a cycle (76 mV at the ramp's end at ss_cold, 115 mV at ss_cold_caplow), which
+  moved no differential figure here.
 - **The stage bench read 37.3 mV of residual at ss, 1.62 V, -40 C, low capacitors, and 40.5 mV
   at tt**, on the final OTA with the fit from cycle 10. Cause: the bias starts late. Its one
   10 uA branch pulls vbp against the larger top-source gates, vcasn sits near 0.25 V until cycle
