@@ -341,7 +341,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   start-up branch woke the bias at the ramp's end. One whole-circuit run a corner (code 16,
   u = 0.3, schematic, window read from cycles 0-8 after the ramp): windows 3 and 8 cycles after
   the ramp read the fitted gain 0.0003 / 0.0005 / 0.0001 % apart at tt / ss_cold / ff_hot and the
-  mean within one step of the window's resolution (0.000122 FS; 0, 1 and 0 steps). Stage record,
+  same mean (the window's resolution is 0.000122 FS). Stage record,
   schematic: 3 against 6 settling cycles moved delta at code 16 by 0.0001 % and at code 31 by
   0.0055 % at ff_hot; 2 against 6 moved them by 0.0024 % and 0.0077 % at ss_cold, inside the
   0.009 % that the record's own length change moved them. The output common mode still keeps
