@@ -343,7 +343,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   the ramp read the fitted gain 0.0003 / 0.0005 / 0.0001 % apart at tt / ss_cold / ff_hot and the
   same mean (the window's resolution is 0.000122 FS). Stage record,
   schematic: 3 against 6 settling cycles moved delta at code 16 by 0.0001 % and at code 31 by
-  0.0055 % at ff_hot; 2 against 6 moved them by 0.0024 % and 0.0077 % at ss_cold, inside the
+  0.0055 % at ff_hot and by 0.0022 % and 0.0077 % at ss, 1.62 V, -40 C, low capacitors; 2 against 6 moved them by 0.0024 % and 0.0077 % at ss_cold, inside the
   0.009 % that the record's own length change moved them. The output common mode still keeps
   2/3 of its error a cycle (76 mV at the ramp's end at ss_cold, 115 mV at ss_cold_caplow), which
   moved no differential figure here.
