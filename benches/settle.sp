@@ -6,11 +6,16 @@ jormash settle: stage two's largest integrator step, settling to 0.1% within phi
 * The largest step: y1 = sgn(v1) always, so alpha*v1 - beta*y1*Vref lies within +-0.32 V and
 * the largest step is 0.64 V differential, reached with v1 = +0.8 V (its largest, u = 1:
 * a1*(1 + 1)*Vref), y1 = 1 and y2 = 0 (v2 < 0): 0.8*0.8 - 0.32 + 0.32 = +0.64 V.
-* Preparing it: from the supply ramp, v1 = +40 mV for 9 cycles (y1 = 1, stage-two input
-* -0.288 V per cycle), which drives v2 below 0 (a v2 above 0 gets -0.608 V, one below 0 creeps
-* up 32 mV a cycle). During phi2 of cycle 9, v1 moves to +0.8 V; in cycle 10 the array samples
-* it and phi2 makes the step. A held +10 mV was read as negative at ff_hot from cycle 4 to 9,
-* after the late bias woke, so v2 crept up above 0 and the step came out at -0.01 V.
+* Preparing it: from the supply ramp, v1 = +10 mV for 9 cycles (y1 = 1, stage-two input
+* -0.312 V per cycle), which drives v2 below 0 (a v2 above 0 gets -0.632 V, one below 0 creeps
+* up 8 mV a cycle). During phi2 of cycle 9, v1 moves to +0.8 V; in cycle 10 the array samples
+* it and phi2 makes the step.
+* The comparator regenerates in tens of picoseconds: breakpoints every 50 ps from 3.5 to 14 ns
+* after clk's rising edges (phi1 rises 4.4-10.3 ns after them) resolve every decision up to
+* the step: ngspice restarts at a tenth of the spacing after each breakpoint, so the step there
+* stays under 26 ps (a breakpoint costs about four steps; a 20 ps spacing doubled the run). At
+* the 0.25 ns step alone the regeneration fell inside two steps, the trapezoidal rule rang, and
+* the held +10 mV read as negative at ff_hot.
 * Figures:
 *   settle_ns : from phi2's rising 50% crossing in cycle 10 to the last time v2 = v2p - v2n is
 *               further than 0.1% of the step from its final value; final = v2 1 ns before
@@ -50,10 +55,10 @@ Crp vrefp 0 100p
 Vrn vrefn_s 0 PWL(0 0 {tr} 0.4)
 Rrn vrefn_s vrefn 100
 Crn vrefn 0 100p
-* stage one's output, held: v1 = +40 mV, then +0.8 V from phi2 of cycle k-1 (5 ns edge)
-Vv1p v1p_s 0 PWL(0 0 {tr} 0.82 {(k-1)*tclk+250n} 0.82 {(k-1)*tclk+255n} 1.2)
+* stage one's output, held: v1 = +10 mV, then +0.8 V from phi2 of cycle k-1 (5 ns edge)
+Vv1p v1p_s 0 PWL(0 0 {tr} 0.805 {(k-1)*tclk+250n} 0.805 {(k-1)*tclk+255n} 1.2)
 Rv1p v1p_s v1p 1k
-Vv1n v1n_s 0 PWL(0 0 {tr} 0.78 {(k-1)*tclk+250n} 0.78 {(k-1)*tclk+255n} 0.4)
+Vv1n v1n_s 0 PWL(0 0 {tr} 0.795 {(k-1)*tclk+250n} 0.795 {(k-1)*tclk+255n} 0.4)
 Rv1n v1n_s v1n 1k
 * bias current 10 uA into the macro from vdda, 10 Mohm || 1 pF across the source
 Ib vdda ibias PWL(0 0 {tr} 10u)
@@ -68,6 +73,9 @@ Rt1 t1 vssa 1k
 Rt2 t2 vssa 1k
 Rt3 t3 vssa 1k
 Rt4 t4 vdda 1k
+* breakpoint carrier: its PWL is set in the control block
+Vbrk brk 0 PWL(0 0 5u 0)
+Rbrk brk 0 1k
 * the logic's inputs on the bit streams
 Cy1 y1 0 10f
 Cy1b y1b 0 10f
@@ -87,6 +95,26 @@ XS2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1
 .control
 set num_threads=1
 save v(v2p) v(v2n) v(phi2) v(vdda) v(y1) v(y2)
+
+* ---- breakpoints: 50 ps from 3.5 to 14 ns after clk's rising edges in cycles 1-10
+let fine = 50e-12
+let nwin = 211
+let ncyc = 10
+let brk  = vector(2*nwin*ncyc + 2)
+let n = 1
+let j = 0
+while n le ncyc
+  let i = 0
+  while i lt nwin
+    let brk[2*j] = n*390.625e-9 + 3.5e-9 + i*fine
+    let j = j + 1
+    let i = i + 1
+  end
+  let n = n + 1
+end
+let brk[2*j] = 5e-6
+alter @vbrk[pwl] = brk
+
 tran 0.2n 4.5u 0 0.25n
 let tk = 10*390.625e-9
 meas tran m_vdd find v(vdda) at=$&tk

@@ -114,5 +114,5 @@ same work would take about 140 minutes, over CI's 120-minute limit.
 ## Open items
 
 `signoff/pending` lists what stays open, and CI prints it: the tone estimator's scatter against
-+-2 dB, `make trim` not run on the final circuit, the bias block's slow wake-up after the supply
-ramp, and a comparator misread in the settle bench at ff_hot.
++-2 dB, `make trim` not run on the final circuit, and the bias block's slow wake-up after the
+supply ramp.

@@ -210,8 +210,6 @@ at the array's centre).
 - After a fast supply ramp the bias block wakes slowly, and both integrators rail for up to 13
   cycles at ss, 1.62 V, -40 C, low capacitors; every figure here is read after that (pending:
   bias_wakeup).
-- At ff_hot the settle bench's comparator misread a held +10 mV in the cycles after the bias
-  woke; the bench holds +40 mV, and the cause is open (pending: settle_comparator).
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.

@@ -349,3 +349,33 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   crossing).
 - **The startup row was withheld at ss_cold**: the sign-off read 1.17 mV as a figure that lacks
   its unit's prefix. Fix: the bench declares the figure as printed.
+
+## Comparator offset and resolved decisions
+
+- **The comparator's offset was sigma 12.6 mV** (offset deck, tt, ten mismatch samples, seeds
+  1-10, schematic; draws from -27.1 to +10.4 mV), and stage one's swing carried it past +-0.8 V
+  at three sigma. Cause: the lvt input pair of 1 x 0.15 um with no preamplifier, and latch pairs
+  of the same size. An input pair of 6 x 0.3 um (12x the area) alone read 4.64 mV: the -27.1 mV
+  draw fell only to -10.9 mV, the cross-coupled pairs carrying the rest. Fix: input pair 6 x 0.3
+  um and both cross-coupled pairs 2 x 0.3 um, 3.67 mV at tt (-8.0 to +3.6 mV), 3.17 and 4.66 mV
+  over five samples at ss_cold and ff_hot, the largest draw 7.3 mV. At 1 mV the decision at
+  ss, 1.62 V, -40 C fell from 3.11 to 2.63 ns (the wider pair's gm); the kickback at the
+  2 kohm, 0.5 pF source rose from 0.25-0.40 to 0.63-2.0 mV differential and from 0.8-1.3 to
+  8.6-12 mV common mode (comparator block bench, ss_cold and ff_hot, both supply ends), which
+  OTA1 settles within phi1.
+- **The settle bench's comparator read a held +10 mV as negative at ff_hot** (above; the bench
+  then held +40 mV). Cause: the time step, not the comparator. At the 0.25 ns maximum step the
+  StrongARM's regeneration, tens of picoseconds, fell inside two steps and the trapezoidal rule
+  rang on v1 and the tail. Fix: breakpoints every 50 ps from 3.5 to 14 ns after clk's rising
+  edges in cycles 1-10, where phi1 starts each decision (a step of 26 ps or less there); the
+  bench holds +10 mV again and reads 65.3 ns at ff_hot (step +0.629 V) and 75.1 ns at ss_cold
+  (+0.658 V), for 1.85 core-minutes a run at ss_cold against 1.36 before. Breakpoints every
+  20 ps read the same at ff_hot and doubled the run: ngspice takes about four steps a
+  breakpoint, whatever the spacing. Breakpoints every 5 ps (steps under 3 ps, 6.1 core-minutes)
+  read the same to the last digit at ff_hot: 65.2788 ns, +0.628729 V, v2 before the step
+  -0.533719 V. On the former comparator the same deck at +10 mV read 1000 ns (step -0.010 V)
+  without the breakpoints and 64.8 ns (+0.626 V) with them at 20 ps.
+- **No bench resolved a decision before the offset deck.** It makes each decision on a 5 ps
+  step from 0.1 ns before to 5 ns after clk's edge and finds the trip point after a +1 and after
+  a -1 decision by twelve bisection steps over +-60 mV (0.03 mV): the hysteresis reads 0 to
+  0.03 mV, one step of the bisection, at every corner and draw; about one core-minute a sample.
