@@ -9,12 +9,12 @@
 .subckt comparator inp inn clk q qb vdda vssa
 * ---- StrongARM core
 XMT  t clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch: low drop at 1.62 V so the pair keeps its Vgs
-XM1  dp inp t vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input pair: lvt for overdrive at 0.8 V, -40 C; 12x the minimum gate area for sigma(Vos) <= 5 mV
-XM2  dn inn t vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input pair, matched to XM1
-XM3  om on dp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled nfet of the latch; 4x the minimum area, its offset second after the pair's
-XM4  on om dn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled nfet, matched to XM3
-XM5  om on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pfet: restores the winning side to vdda; 4x the minimum area for matching
-XM6  on om vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pfet, matched to XM5
+XM1  dp inp t vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input pair: lvt for overdrive at 0.8 V, -40 C; 24x the minimum gate area: sigma(Vos) 4.25 mV, under 5 mV
+XM2  dn inn t vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input pair, matched to XM1
+XM3  om on dp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled nfet of the latch; 8x the minimum area, its offset second after the pair's
+XM4  on om dn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled nfet, matched to XM3
+XM5  om on vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled pfet: restores the winning side to vdda; 8x the minimum area for matching
+XM6  on om vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled pfet, matched to XM5
 XM7  om clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output reset: precharges in the ~190 ns low phase, small for low load
 XM8  on clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output reset, matched to XM7
 XM9  dp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pair-drain reset: removes memory of the last decision (hysteresis)

@@ -359,8 +359,10 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   draw fell only to -10.9 mV, the cross-coupled pairs carrying the rest. Fix: input pair 6 x 0.3
   um and both cross-coupled pairs 2 x 0.3 um, 3.67 mV at tt over the same ten samples (-8.0 to
   +3.6 mV), 3.17 and 4.66 mV over five at ss_cold and ff_hot (largest draw 7.3 mV). Thirty
-  samples at tt (seeds 1-30) read 6.1 mV, -12.8 to +12.4 mV: ten samples had read low, and
-  the 5 mV of R22 is not met yet (signoff/pending, comparator_offset_sigma). At 1 mV the
+  samples at tt (seeds 1-30) read 6.1 mV, -12.8 to +12.4 mV: ten samples had read low. Second
+  fix: input pair 12 x 0.3 um, cross-coupled pairs 4 x 0.3 um, 4.25 mV over the thirty (-8.8 to
+  +8.8 mV); decision at 1 mV 2.74 ns at ss, 1.62 V, -40 C, kickback 1.2-4.3 mV differential and
+  16-22 mV common mode (block bench, ss_cold and ff_hot, both supply ends). At 1 mV the
   decision at ss, 1.62 V, -40 C fell from 3.11 to 2.63 ns (the wider pair's gm); the kickback at the
   2 kohm, 0.5 pF source rose from 0.25-0.40 to 0.63-2.0 mV differential and from 0.8-1.3 to
   8.6-12 mV common mode (comparator block bench, ss_cold and ff_hot, both supply ends), which
