@@ -233,8 +233,6 @@ non-overlap budget, gap >= 4 ns (G2).
   names (pending: tone_scatter_2db).
 - `make trim` (20 samples a corner) was not run on the final circuit; CI's 15 macro runs judge
   the trim at 5 samples a corner (pending: make_trim).
-- At ff_hot the settle bench's comparator misread a held +10 mV in the cycles after the bias
-  woke; the bench holds +40 mV, and the cause is open (pending: settle_comparator).
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.
