@@ -13,7 +13,8 @@ xs1 vinp vinn v1p v1n y1 y1b vrefp vrefn vcm phi1 phi1b phi1d phi1db phi2 phi2b 
 xs2 v1p v1n y1 y1b v2p v2n y2 y2b vrefp vrefn vcm t0 t1 t2 t3 t4 phi1 phi1b phi1d phi1db
 + phi2 phi2b phi2d phi2db vbn vbp vcasn vcasp vdda vssa stage2
 * Estimated wire loads of the clock lines that run from clkgen to both stages
-* (about 300 um of metal 1/2 at ~0.1 fF/um each).
+* (about 300 um of metal 1/2 at ~0.1 fF/um each). They stay until the assembly is drawn: the
+* drawn clkgen's extraction holds only the wiring inside the cell.
 cw_phi1 phi1 vssa 30f
 cw_phi1b phi1b vssa 30f
 cw_phi1d phi1d vssa 30f

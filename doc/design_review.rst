@@ -209,3 +209,85 @@ Review of the model, the logic and the drawn array
      - Bench ``comparator_blk`` with the macro's load (row comparator_start_ff_hot,
        ``crossings/README.md``); ``tests/test_blocks.py``; bench ``macro`` prints the delay, the
        comparator's offset and the noise estimate's capacitances.
+
+Review of the built macro and of the plan for the drawn macro
+=============================================================
+
+The built macro was reviewed once more (R22-R25), and the plan for the drawn macro and its
+modes after it (R26-R30). R27-R29 belong to later steps (stage two's capacitor unit before the
+stages are drawn, the chopper and the decimation ratios) and have no fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The comparator's input pair (lvt, 1 x 0.15 um, no preamplifier) had sigma(Vos) near
+       14 mV, so stage one swung past +-0.8 V at three sigma, where OTA1 read 57.5 dB at
+       +-0.86 V (ff, 1.62 V, 125 C).
+     - high
+     - Input pair 12 x 0.3 um and both cross-coupled pairs 4 x 0.3 um: sigma(Vos) 4.25 mV over
+       30 samples at tt (schematic); the full-scale gain rows judge +-0.815 V.
+     - Bench ``comparator_offset`` (rows comparator_offset, comparator_hysteresis,
+       comparator_decision at ss_cold and ff_hot, 5 samples each); rows ota1/ota2_gain_fs at
+       +-0.815 V over the corners and both crossings (CI).
+   * - R23
+     - No bench resolved a comparator decision in time: the settle bench's misread of a held
+       +10 mV at ff_hot was its 0.25 ns step ringing through the regeneration.
+     - high
+     - Breakpoints around clk's edges: every 5 ps in the offset deck, every 50 ps in the settle
+       bench, which holds +10 mV again; the stage record's delta checked with its maximum step
+       cut fourfold.
+     - Benches ``comparator_offset`` and ``settle`` (CI); the step check, once outside CI, in
+       ``doc/design-notes.md`` (delta at code 16 -0.0422 against -0.0418 %).
+   * - R24
+     - The model's noise was white; OTA1's flicker corner lies near 30 kHz and gives about
+       5.5 uV rms from 100 Hz to 2 kHz at stage one's input.
+     - medium
+     - A flicker term kf1/f in the model (16 seeded first-order sections), kf1 from the
+       stage-one .noise run's excess over its white floor from 100 Hz to 2 kHz; bench macro
+       prints the input-referred noise from 100 Hz to 2 kHz and 0.1 to 10 Hz beside the white.
+     - ``tests/test_model.py`` (the model's low band against kf1*ln(20)/Vref^2, within 1 dB);
+       ``tests/test_blocks.py`` (the fit); bench ``macro`` (CI, printed estimates).
+   * - R25
+     - The trim code was picked at each corner's own temperature; a part is trimmed once.
+     - medium
+     - Per tt sample, the code picked at 27 C is held at -40 and 125 C in stage records of
+       20 cycles at that code.
+     - Rows gain_error_held_cold and gain_error_held_hot (within +-1 %, tt, 5 samples; CI).
+   * - R26
+     - The OTA benches read the sinks' gm and every device's Vds and Vdsat by name, which an
+       extraction renames.
+     - high
+     - The common-mode loop from two current injections and node voltages (agrees with a
+       break in the sinks' gate wire within 0.7 deg); the margins moved to their own
+       schematic configuration.
+     - Benches ``ota1``, ``ota2`` (rows on cm_pm_deg, CI); ``signoff/margins.toml`` (CI);
+       ``tests/test_ota_loop_meas.py``.
+   * - R27
+     - Stage two's capacitors need one unit before the stages are drawn.
+     - medium
+     - Open: a later step.
+     - None yet.
+   * - R28
+     - The chopper would arrive after the macro is drawn.
+     - medium
+     - Open: a later step, before the assembly is drawn.
+     - None yet.
+   * - R29
+     - Decimation by 128 and 256 overflows 21-bit registers.
+     - medium
+     - Open: a later step.
+     - None yet.
+   * - R30
+     - The steps after the specification were not counted in CI minutes.
+     - medium
+     - The bias start-up branch let the settling shrink (macro window from cycle 3, stage
+       record after 3 cycles, tone discards 8); each layout key timed on a whole-circuit record
+       before it was added.
+     - The README's core-minute table (CI); ``doc/design-notes.md`` (timings).

@@ -458,3 +458,15 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   step from 0.1 ns before to 5 ns after clk's edge and finds the trip point after a +1 and after
   a -1 decision by twelve bisection steps over +-60 mV (0.03 mV): the hysteresis reads 0 to
   0.03 mV, one step of the bisection, at every corner and draw; about one core-minute a sample.
+
+## Layout keys in the whole circuit
+
+- **With the drawn switch and clock generator both extracted, a whole-circuit record ran four
+  to five times slower.** Stage records at code 16, tt, nominal mismatch: 61 cycles took 675
+  core-seconds with both keys, against 166 with neither and 169 with the clock generator's
+  alone; at 31 cycles neither, tgate alone and clkgen alone took 75.5, 71.1 and 72.7
+  core-seconds, and both together were stopped unfinished after about 300. Cause: not found;
+  each extraction alone costs nothing. Fix for now: only clkgen's key is added; tgate stays drawn
+  and signed off on its own, its key pending (tgate_key).
+- **The clock lines' estimated loads stay** in jormash_mod: they stand for the 300 um from the
+  clock generator to both stages, which the drawn cell does not hold.
