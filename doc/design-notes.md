@@ -465,8 +465,11 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   to five times slower.** Stage records at code 16, tt, nominal mismatch: 61 cycles took 675
   core-seconds with both keys, against 166 with neither and 169 with the clock generator's
   alone; at 31 cycles neither, tgate alone and clkgen alone took 75.5, 71.1 and 72.7
-  core-seconds, and both together were stopped unfinished after about 300. Cause: not found;
-  each extraction alone costs nothing. Fix for now: only clkgen's key is added; tgate stays drawn
+  core-seconds, and both together were stopped unfinished after about 300. At 16 cycles the
+  ngspice runs took 31 s with neither, 114 s with both, 52 s with both but the switch's
+  extracted coupling capacitors to en and enb left out, and more than 120 s with only its
+  3.5 aF en-enb capacitor left out. Cause: not found; the switch's gate coupling under the
+  drawn clock generator's edges carries most of it, and each extraction alone costs nothing. Fix for now: only clkgen's key is added; tgate stays drawn
   and signed off on its own, its key pending (tgate_key).
 - **The clock lines' estimated loads stay** in jormash_mod: they stand for the 300 um from the
   clock generator to both stages, which the drawn cell does not hold.
