@@ -4,9 +4,9 @@
 # $PYTHON_EXE layout/bias.py (make layout) writes build/gds/bias.gds and doc/img/bias.png.
 # One column a device pair: its nfet above the ptap rail (vssa), its pfet below the ntap rail
 # (vdda), each terminal on a metal-2 line of its own to one metal-3 track a net in the channel.
-# The three PMOS mirror units stand side by side, each under its cascode's column neighbour,
-# in one orientation, so that the copies of vbp match; the NMOS reference and its two copies
-# likewise.
+# The three PMOS mirror units alternate with their cascodes in six columns of one width, all in
+# one orientation, so that the copies of vbp match; the NMOS reference and its two copies stand
+# side by side beneath them in the same way.
 
 import sys
 from pathlib import Path
@@ -18,6 +18,7 @@ SD = 0.29            # source/drain rows: ad = 0.29 w as in cells/bias.spice
 CON = 0.575          # gate connector's centre left of the diffusion
 LINE = 0.6           # metal-2 line pitch
 TRACK = 0.7          # channel track pitch
+GAP = 0.4            # between stacked fingers: diffusion spacing with room for both straps
 RAILS = ("vdda", "vssa")
 
 # ---- devices: name, gate, drain, source, w, l, lvt, fingers
@@ -58,7 +59,6 @@ d = Drawing("bias")
 # ---- rows
 YB = 0.0                                              # ptap rail
 YN0 = YB + 0.85                                       # nfets' lower edge
-GAP = 0.4            # between stacked fingers: diffusion spacing with room for both straps
 
 
 def height(dev):

@@ -145,6 +145,7 @@ own; the others are the locked specification's.
 | array_range | the array alone, the smaller range from mid code (trim_array configuration) | 8.69 % | 9.64 % | 7.79 % | >= 6 % | extracted |
 | clkgen_gap (own) | the drawn clock generator alone, smaller non-overlap gap, 150 fF a line (clkgen configuration; G2) | 7.71 ns | 9.06 ns | 7.84 ns | >= 4 ns | extracted |
 | tgate_ron (own) | the drawn switch alone, largest R_on over 0.4 to 1.2 V (tgate configuration; G1) | 1.02 kohm | 3.05 kohm | 0.47 kohm | <= 3.7 kohm | extracted |
+| bias_supply (own) | the drawn bias block alone, supply current with the 10 uA reference (bias configuration; G3) | 50.68 uA | 49.40 uA | 51.67 uA | <= 60 uA | extracted |
 
 Beside the rows, run M1 (tt, nominal) reads a comparator decision of 1.5 ns against a phase
 budget of 189 ns, a noise estimate of 111 uV rms a cycle at stage one's output and 263 uV at
@@ -224,6 +225,21 @@ non-overlap budget, gap >= 4 ns (G2).
 
 ![The drawn clock generator](img/clkgen.png)
 
+The bias block is drawn by `layout/bias.py` (211.4 x 34.1 um) and is clean in Magic and KLayout
+DRC and matches in netgen LVS; its extraction adds 943 fF of wiring. It follows the clock
+generator's plan: one column a device pair, nfets above a ptap rail (vssa), pfets below an ntap
+rail (vdda), one metal-3 track a net in the channel. The three PMOS mirror units (96/4) and
+their lvt cascodes (96/1) alternate in six columns, each device four stacked fingers of 24 um,
+as wide as the NMOS cascode (24/1) beneath the first; the reference diode and its two copies
+(6/2) stand side by side beneath the next three. A second ntap strip at the n-well's lower edge
+keeps the stacks' lowest fingers within the latch-up distance of a tap. Its row limit is the
+architecture's budget for the block, 60 uA with ibias included (G3). The same bench ramps the
+supply and ibias from zero over 6 cycles: at every corner the supply current 10-12 us after the
+start is within 0.04 uA of the operating point's, so the start-up branch has let go, and at
+ss_cold vbp settles 2.04 us after the start.
+
+![The drawn bias block](img/bias.png)
+
 ## 9. Limits of this datasheet
 
 - Noise figures are `.noise` estimates: kT/C at the typical MIM capacitance at every corner, and
@@ -236,9 +252,9 @@ non-overlap budget, gap >= 4 ns (G2).
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.
-- The macro's benches simulate only the trim array's extraction; the transmission gate and
-  the clock generator are drawn and signed off alone. The OTAs, comparators and bias are
-  schematic with estimated wire loads.
+- The macro's benches simulate only the trim array's extraction; the transmission gate, the
+  clock generator and the bias block are drawn and signed off alone. The OTAs, comparators and
+  bias are schematic with estimated wire loads.
 
 ## 10. Runs
 

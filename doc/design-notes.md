@@ -470,3 +470,10 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   and signed off on its own, its key pending (tgate_key).
 - **The clock lines' estimated loads stay** in jormash_mod: they stand for the 300 um from the
   clock generator to both stages, which the drawn cell does not hold.
+
+## Bias block layout
+
+- **Stacking the 96 um PMOS units as four fingers broke two rules.** Each finger's own psdm
+  stood 0.15 um from the next (psdm.1: 0.38), and the lowest fingers sat 19 um from the ntap
+  rail above them (Magic's LU.3: under 15 um). Fix: one psdm over each stack, and a second ntap
+  strip along the n-well's lower edge, tied to vdda through the well.
