@@ -235,8 +235,9 @@ as wide as the NMOS cascode (24/1) beneath the first; the reference diode and it
 keeps the stacks' lowest fingers within the latch-up distance of a tap. Its row limit is the
 architecture's budget for the block, 60 uA with ibias included (G3). The same bench ramps the
 supply and ibias from zero over 6 cycles: at every corner the supply current 10-12 us after the
-start is within 0.04 uA of the operating point's, so the start-up branch has let go, and at
-ss_cold vbp settles 2.04 us after the start.
+start is within 0.04 uA of the operating point's, so the start-up branch has let go, and all
+four outputs are within 10 mV of their operating points 2.37, 2.63 and 2.34 us after the start
+at tt, ss_cold and ff_hot, against the ramp's end at 2.34 us (G3).
 
 ![The drawn bias block](img/bias.png)
 
@@ -270,6 +271,7 @@ Each figure above names one of these runs.
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
 | G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | 69cf5d7 |
+| G3 | `signoff run signoff/bias.toml`: SIGNOFF PASS, about 0.17 core-minutes | BIASRUN |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
