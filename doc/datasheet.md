@@ -271,7 +271,7 @@ Each figure above names one of these runs.
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
 | G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | 69cf5d7 |
-| G3 | `signoff run signoff/bias.toml`: SIGNOFF PASS, about 0.17 core-minutes | BIASRUN |
+| G3 | `signoff run signoff/bias.toml`: SIGNOFF PASS, about 0.17 core-minutes | 45597a6 |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
