@@ -95,7 +95,7 @@ def device(x1, y0, dev, imp, xl, rail_y, rail):
     """One device at x1, its fingers stacked up from y0; each drain row faces the channel, each
     source row the rail. Non-rail terminals go right to lines from xl on; a rail terminal of a
     stack goes to the rail on a line too. Returns the gates' centres and the next free line x."""
-    gate, drain, source, w, l, lvt, nf = dev
+    _, drain, source, w, l, _, nf = dev
     wf = w / nf
     rows = {"d": [], "s": []}
     gates = []
@@ -131,7 +131,7 @@ def gate(xg, x1, dev, gates):
     line(dev[0], xg, min(gates), max(gates))
 
 
-# ---- columns: n gate connector left of the p one's, each on its own line
+# ---- columns: the pfet's gate connector left of the nfet's, each on its own line
 x = 1.0
 for nname, pname in PAIRS:
     xgp = x + 0.35
