@@ -38,9 +38,10 @@ signoff: rtl layout
 	status=0; signoff run signoff/trim_array.toml || status=1; \
 	signoff run signoff/tgate.toml || status=1; \
 	signoff run signoff/clkgen.toml || status=1; \
+	signoff run signoff/comparator.toml || status=1; \
 	signoff run signoff/margins.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
-	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/tgate build/signoff/clkgen build/signoff/margins build/signoff/jormash || status=1; exit $$status
+	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/tgate build/signoff/clkgen build/signoff/comparator build/signoff/margins build/signoff/jormash || status=1; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

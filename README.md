@@ -42,9 +42,9 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
   mismatch samples and the tone bench (five whole-circuit records side by side) at tt, about
   25 minutes on 8 cores.
 - The tests, as CI runs them: `make test`. It runs the measurement code's tests (pytest), draws
-  the trim array, the transmission gate and the clock generator (`make layout`), runs the whole
-  sign-off of the five configurations (`signoff run signoff/trim_array.toml`, `signoff/tgate.toml`,
-  `signoff/clkgen.toml`, `signoff/margins.toml`, the OTA and bias saturation
+  the trim array, the transmission gate, the clock generator and the comparator (`make layout`),
+  runs the whole sign-off of the six configurations (`signoff run signoff/trim_array.toml`,
+  `signoff/tgate.toml`, `signoff/clkgen.toml`, `signoff/comparator.toml`, `signoff/margins.toml`, the OTA and bias saturation
   margins on the schematic, about 0.1 core-minutes, then `signoff/jormash.toml`), prints each
   bench's core-minutes and cycles (`tools/ci_time.py`) and then the open items.
 - Also: `make blocks` (each block's bench, `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim`
@@ -98,6 +98,7 @@ is in the bench), **S** schematic, **E** extracted, **M** model (thermal noise a
 | array_range (trim_array) | 7.79 % (ff_hot) | >= 6 % | 1.8 % | E, bench array |
 | tgate_ron (tgate) | 3.05 kohm (ss_cold, at 0.89 V) | <= 3.7 kohm | 0.65 kohm | E, bench switch |
 | clkgen_gap (clkgen) | 7.71 ns (tt) | >= 4 ns | 3.7 ns | E, bench clock |
+| comparator_decide (comparator) | 4.74 ns (ss_cold) | <= 20 ns | 15.3 ns | E, bench decide |
 
 The picked code was the least-abs(delta) code in 12 of the 15 macro runs and its neighbour in
 three (ss_cold and ff_hot), which is no miss. Bench macro at the five crossings, nominal, and

@@ -144,6 +144,7 @@ own; the others are the locked specification's.
 | flow rows | route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5 % derate | 0; +19.92 / +0.825 ns; +19.97 / +0.193 ns | - | - | 0; >= 0 | routed |
 | array_range | the array alone, the smaller range from mid code (trim_array configuration) | 8.69 % | 9.64 % | 7.79 % | >= 6 % | extracted |
 | clkgen_gap (own) | the drawn clock generator alone, smaller non-overlap gap, 150 fF a line (clkgen configuration; G2) | 7.71 ns | 9.06 ns | 7.84 ns | >= 4 ns | extracted |
+| comparator_decide (own) | the drawn comparator alone, slowest decision at +-1 mV from reset and after full scale, y1's load as 292 fF (comparator configuration; G3) | 2.78 ns | 4.74 ns | 2.02 ns | <= 20 ns | extracted |
 | tgate_ron (own) | the drawn switch alone, largest R_on over 0.4 to 1.2 V (tgate configuration; G1) | 1.02 kohm | 3.05 kohm | 0.47 kohm | <= 3.7 kohm | extracted |
 
 Beside the rows, run M1 (tt, nominal) reads a comparator decision of 1.5 ns against a phase
@@ -224,6 +225,19 @@ non-overlap budget, gap >= 4 ns (G2).
 
 ![The drawn clock generator](img/clkgen.png)
 
+The comparator is drawn by `layout/comparator.py` (97.8 x 20.5 um) and is clean in Magic and
+KLayout DRC and matches in netgen LVS; its extraction adds 156 fF of wiring. It is drawn as the
+clock generator, one column a device pair, with the tail on the axis and the om half mirrored
+to its left and the on half to its right: the input pair, both cross-coupled pairs, their reset
+pfets and the buffers are mirror images, and shorted dummies end both rows. The tail's gate is
+contacted at both ends and its drain lifted at two mirrored points, so clk and t couple equally
+into inp and inn. Wiring, om side / on side: inp 1.32 / 1.41 fF, dp 9.90 / 10.28, om 15.41 /
+15.54, omb 2.96 / 2.96, sn and rn 3.14 / 3.14 fF. Its row limit is the macro's comparator row,
+a decision at 1 mV within 20 ns; the bench's four +-1 mV decisions must also keep their sign,
+so a drawn offset above 1 mV fails the row (G3).
+
+![The drawn comparator](img/comparator.png)
+
 ## 9. Limits of this datasheet
 
 - Noise figures are `.noise` estimates: kT/C at the typical MIM capacitance at every corner, and
@@ -236,9 +250,9 @@ non-overlap budget, gap >= 4 ns (G2).
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.
-- The macro's benches simulate only the trim array's extraction; the transmission gate and
-  the clock generator are drawn and signed off alone. The OTAs, comparators and bias are
-  schematic with estimated wire loads.
+- The macro's benches simulate only the trim array's extraction; the transmission gate,
+  the clock generator and the comparator are drawn and signed off alone. The OTAs and bias
+  are schematic with estimated wire loads.
 
 ## 10. Runs
 
@@ -254,6 +268,7 @@ Each figure above names one of these runs.
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
 | G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | 69cf5d7 |
+| G3 | `signoff run signoff/comparator.toml`: SIGNOFF PASS, about 1.0 core-minute | COMMIT |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,

@@ -459,6 +459,20 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   a -1 decision by twelve bisection steps over +-60 mV (0.03 mV): the hysteresis reads 0 to
   0.03 mV, one step of the bisection, at every corner and draw; about one core-minute a sample.
 
+## The drawn comparator
+
+- **Mirrored contacts failed KLayout and Magic DRC** (licon, mcon and via widths, 200 places):
+  the om half is the on half reflected about the tail's axis, and the tail's half-width, 1.8625
+  um, put every reflected centre between grid points, so each side of a 0.17 um cut snapped its
+  own way. Fix: the axis offsets and the cell's ends are multiples of 10 nm.
+- **The extracted comparator read -1 mV as +1 at every corner** (decision bench, all three
+  corners 999). Cause: the tail's clk gate line ran beside the inp gate line alone, 0.7 um away,
+  and its t line beside inn: clk coupled 0.53 fF into inp and 0.04 fF into inn, which through
+  the 2 kohm, 0.5 pF source is about 1.8 mV at the decision. Fix: the tail sits centred on the
+  axis with its gate contacted at both ends and its drain lifted at two mirrored points, and the
+  inp and inn tracks are the lowest two, so their gate lines are short and of one length: clk
+  into inp / inn 0.22 / 0.26 fF, and the four +-1 mV decisions keep their sign.
+
 ## Layout keys in the whole circuit
 
 - **With the drawn switch and clock generator both extracted, a whole-circuit record ran four
