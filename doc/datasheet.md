@@ -234,7 +234,10 @@ contacted at both ends and its drain lifted at two mirrored points, so clk and t
 into inp and inn. Wiring, om side / on side: inp 1.32 / 1.41 fF, dp 9.90 / 10.28, om 15.41 /
 15.54, omb 2.96 / 2.96, sn and rn 3.14 / 3.14 fF. Its row limit is the macro's comparator row,
 a decision at 1 mV within 20 ns; the bench's four +-1 mV decisions must also keep their sign,
-so a drawn offset above 1 mV fails the row (G3).
+so a drawn offset above 1 mV fails the row (G3). The offset deck on the same extraction at tt,
+no mismatch, reads an offset of 0.13 mV, no hysteresis and a 2.65 ns decision, against 0,
+0.03 mV and 1.65 ns on the schematic (O1): the 15 fF of wiring on om and on slows the
+regeneration by a third.
 
 ![The drawn comparator](img/comparator.png)
 
@@ -268,7 +271,8 @@ Each figure above names one of these runs.
 | F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
 | G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | 69cf5d7 |
-| G3 | `signoff run signoff/comparator.toml`: SIGNOFF PASS, about 1.0 core-minute | COMMIT |
+| G3 | `signoff run signoff/comparator.toml`: SIGNOFF PASS, about 1.0 core-minute | 6f91342 |
+| O1 | `benches/comparator_offset.sp` at tt on G3's extraction (build/signoff/comparator/spec/decide/tt/cells.spice) and on the schematic, no mismatch | 6f91342 |
 
 Commits after 268cd19 change documents, plots and the plot script's wording, and move the
 macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,

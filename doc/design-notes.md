@@ -461,7 +461,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 
 ## The drawn comparator
 
-- **Mirrored contacts failed KLayout and Magic DRC** (licon, mcon and via widths, 200 places):
+- **Mirrored contacts failed KLayout and Magic DRC** (licon, mcon and via widths, over a hundred places):
   the om half is the on half reflected about the tail's axis, and the tail's half-width, 1.8625
   um, put every reflected centre between grid points, so each side of a 0.17 um cut snapped its
   own way. Fix: the axis offsets and the cell's ends are multiples of 10 nm.
