@@ -69,8 +69,8 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
 Every locked row and the project's main own rows, from CI: `.ci/run` on a clean clone of
 commit 268cd19 (both configurations SIGNOFF PASS, 48 of 48 items of the macro's, faults 3 of 3,
 about 50 minutes). The worst figure is over every corner and mismatch sample that the row names.
-Sources: **T** transistors (schematic netlists with the trim array's extraction where stage two
-is in the bench), **S** schematic, **E** extracted, **M** model (thermal noise a .noise estimate),
+Sources: **T** transistors (schematic netlists with the extractions of the trim array, the
+clock generator, the bias block and the comparator wherever the bench holds them), **S** schematic, **E** extracted, **M** model (thermal noise a .noise estimate),
 **R** routed.
 
 | row | worst figure (where) | limit | margin | source |

@@ -14,10 +14,12 @@ section 5.
 Every figure names its source: **model** (the real-number SystemVerilog model with parameters
 from block simulations of the same corner and mismatch sample), **schematic** (ngspice on the
 hand-written transistor netlists with junction areas and estimated wire loads), **extracted**
-(the drawn trim array's extraction inside the schematic of the rest) or **routed** (the logic
-after the stock OpenROAD flow). Thermal noise in the model is a `.noise` estimate of each
-integrator in its integrating phase plus the sampling kT/C, because ngspice has no periodic
-noise analysis and its devices are silent in transient. Every figure also names its run (section 10).
+(the drawn leaves' extractions, trim array, clock generator, bias block and comparator, inside
+the schematic of the rest) or **routed** (the logic after the stock OpenROAD flow). Noise in the
+model is a `.noise` estimate of each integrator in its integrating phase plus the sampling kT/C,
+with OTA1's flicker noise as a kf1/f term fitted to the same run, because ngspice has no
+periodic noise analysis and its devices are silent in transient. Every figure also names its
+run (section 10).
 
 ## 2. Pins
 
@@ -270,10 +272,10 @@ regeneration by a third.
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.
-- The macro's benches simulate the trim array's and the clock generator's extractions; the
-  transmission gate, the comparator and the bias block are drawn and signed off alone (their
-  keys are pending). The OTAs are schematic, and every level above the leaves keeps its
-  estimated wire loads.
+- The macro's benches simulate the extractions of the trim array, the clock generator, the bias
+  block and the comparator; the transmission gate is drawn and signed off alone (its key is
+  pending: tgate_key). The OTAs are schematic, and the levels above the leaves keep their
+  estimated wire loads, which stand for the wiring between the blocks.
 
 ## 10. Runs
 

@@ -485,6 +485,11 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   3.5 aF en-enb capacitor left out. Cause: not found; the switch's gate coupling under the
   drawn clock generator's edges carries most of it, and each extraction alone costs nothing. Fix for now: only clkgen's key is added; tgate stays drawn
   and signed off on its own, its key pending (tgate_key).
+- **The bias block's and the comparator's keys cost nothing measurable.** 61-cycle stage
+  records at tt, nominal, with the new bias and comparator: clkgen's key alone 173.5
+  core-seconds, with the bias block's 168.3, with the bias block's and the comparator's 168.4.
+  The extracted comparator kept its start state and every decision in its block bench at
+  ff_hot and ss_cold, both supply ends (decision at 1 mV 2.52 and 4.55 ns at 1.62 V).
 - **The clock lines' estimated loads stay** in jormash_mod: they stand for the 300 um from the
   clock generator to both stages, which the drawn cell does not hold.
 
