@@ -1,4 +1,7 @@
-* margins: saturation margin of every OTA and bias device, schematic
+jormash margins bench: OTA and bias saturation margins, schematic
+* -------------------------------------------------------------------------
+* margins.sp: OTA and bias device margins, schematic only
+* -------------------------------------------------------------------------
 * The stage-one OTA loop network (include/ota1_loop.sp: both OTA copies, phi1 and phi2
 * connections, and the bias block) at its zero-swing op. Device margins are read by name
 * (@m...[vds], [vdsat]), which only the schematic has: this deck runs in signoff/margins.toml,
