@@ -7,8 +7,9 @@ common-mode feedback, StrongARM comparators, transmission-gate switches on a two
 non-overlapping clock) feed a digital combiner that cancels stage one's quantisation error. A
 5-bit binary cap_mim_m3_1 array in stage two trims the inter-stage gain over about +-8 %, so that
 the cancellation holds after trim. Every analog block is hand-written SPICE on the kit's devices.
-The trim array is drawn common-centroid with dummies by `layout/trim_array.py`, and every bench
-that holds stage two simulates its extraction. A real-number SystemVerilog model (`model/`)
+The trim array (common-centroid with dummies), the clock generator, the bias block, the
+comparator and the transmission gate are drawn, each by its own script in `layout/`; every
+whole-circuit bench simulates the extractions of the first four (the switch's key is pending). A real-number SystemVerilog model (`model/`)
 takes its parameters from block simulations of the same corner and sample; each part is trimmed
 on the model and measured on its transistors. The logic (`rtl/`: combiner,
 sinc3 decimator by 64, trim code as static pins) goes through the kit's stock OpenROAD flow.
@@ -42,11 +43,12 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
   mismatch samples and the tone bench (five whole-circuit records side by side) at tt, about
   25 minutes on 8 cores.
 - The tests, as CI runs them: `make test`. It runs the measurement code's tests (pytest), draws
-  the trim array, the transmission gate, the clock generator and the comparator (`make layout`),
-  runs the whole sign-off of the six configurations (`signoff run signoff/trim_array.toml`,
-  `signoff/tgate.toml`, `signoff/clkgen.toml`, `signoff/comparator.toml`, `signoff/margins.toml`, the OTA and bias saturation
-  margins on the schematic, about 0.1 core-minutes, then `signoff/jormash.toml`), prints each
-  bench's core-minutes and cycles (`tools/ci_time.py`) and then the open items.
+  the trim array, the transmission gate, the clock generator, the bias block and the comparator
+  (`make layout`), runs the whole sign-off of the seven configurations (each drawn leaf's own,
+  `signoff/trim_array.toml`, `signoff/tgate.toml`, `signoff/clkgen.toml`, `signoff/bias.toml`
+  and `signoff/comparator.toml`; `signoff/margins.toml`, the OTA and bias saturation margins on
+  the schematic; then the macro's, `signoff/jormash.toml`), prints each bench's core-minutes and
+  cycles (`tools/ci_time.py`) and then the open items.
 - Also: `make blocks` (each block's bench, `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim`
   (bench `macro` at three corners under 20 mismatch samples each, outside CI, about 750
   core-minutes; it writes `runs/trim.md`), `make logic`, `make flow` (the stock OpenROAD flow on
@@ -67,54 +69,69 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
 ## Results
 
 Every locked row and the project's main own rows, from CI: `.ci/run` on a clean clone of
-commit 268cd19 (both configurations SIGNOFF PASS, 48 of 48 items of the macro's, faults 3 of 3,
-about 50 minutes). The worst figure is over every corner and mismatch sample that the row names.
+commit 9bc7b80 (all seven configurations SIGNOFF PASS, 50 of 50 items of the macro's, faults 3
+of 3, 65 minutes). The worst figure is over every corner and mismatch sample that the row names.
 Sources: **T** transistors (schematic netlists with the extractions of the trim array, the
-clock generator, the bias block and the comparator wherever the bench holds them), **S** schematic, **E** extracted, **M** model (thermal noise a .noise estimate),
-**R** routed.
+clock generator, the bias block and the comparator wherever the bench holds them), **S**
+schematic, **E** extracted, **M** model (noise a .noise estimate), **R** routed.
 
 | row | worst figure (where) | limit | margin | source |
 |---|---|---|---|---|
-| gain_error_trimmed | -0.358 % (ff_hot s4); 15 runs -0.358 to +0.230 % | within +-1 % | 0.64 % | T, bench macro |
-| dc_accuracy | -0.00166 FS (ff_hot s5); 15 runs -0.00166 to +0.00090 FS | within +-0.005 FS | 0.0033 FS | T, bench macro |
-| model_agreement | +0.000366 FS (ff_hot s2) | within +-0.005 FS | 0.0046 FS | M and T, bench macro |
-| analog_power | 0.404 mW (tt s4) | <= 1.2 mW | 0.80 mW | T, bench macro |
-| model_sndr (stretch 68 dB) | 71.94 dB (ff_hot s4) | >= 62 dB | 9.9 dB | M, bench macro |
-| model_low_band_noise | +2.67 dB (ff_hot s5); -2.58 at ss_cold | within +-6 dB | 3.3 dB | M, bench macro |
-| model_low_band_noise_white (own) | +2.69 dB (ff_hot s5) | within +-6 dB | 3.3 dB | M, bench macro |
-| gain_error_untrimmed (stretch) | -0.092 % (tt s4) | within +-2 % | 1.9 % | T, bench macro |
-| transistor_sndr | 72.26 dB (tt, 5 x 512 cycles pooled) | >= 62 dB | 10.3 dB | T, bench tone |
-| startup | 2.33 mV (ff_hot) | <= 50 mV | 47.7 mV | T, bench startup |
-| stage2_settling | 74.7 ns (ss_cold) | <= 150 ns | 75 ns | S with E, bench settle |
-| ota1_gain, ota2_gain | 66.16 dB (ss_cold) | >= 60 dB | 6.2 dB | S, benches ota1, ota2 |
-| ota1/2_gain_fs (own, +-0.815 V) | 60.14 dB (ff, 1.62 V, 125 C) | >= 60 dB | 0.14 dB | S, benches ota1, ota2 |
-| ota1/2_phase_margin | 68.65 deg (ota1, ff_hot) | >= 60 deg | 8.7 deg | S |
-| ota1/2_cm_phase_margin | 70.32 deg (ota2, tt) | >= 45 deg | 25.3 deg | S |
+| gain_error_trimmed | +0.211 % (ff_hot s1); 15 runs -0.155 to +0.211 % | within +-1 % | 0.79 % | T, bench macro |
+| gain_error_held_cold, _hot (own) | -0.135 / -0.139 % (tt s3), the 27 C pick held at -40 / 125 C | within +-1 % | 0.86 % | T, bench macro |
+| dc_accuracy | +0.00151 FS (ff_hot s2); 15 runs -0.00093 to +0.00151 FS | within +-0.005 FS | 0.0035 FS | T, bench macro |
+| model_agreement | +0.000244 FS (ss_cold s5) | within +-0.005 FS | 0.0048 FS | M and T, bench macro |
+| analog_power | 0.402 mW (tt s3) | <= 1.2 mW | 0.80 mW | T, bench macro |
+| model_sndr (stretch 68 dB) | 71.74 dB (tt s1) | >= 62 dB | 9.7 dB | M, bench macro |
+| model_low_band_noise | -1.29 dB (ss_cold s5); +1.15 at ff_hot s1 | within +-6 dB | 4.7 dB | M, bench macro |
+| model_low_band_noise_white (own) | +2.47 dB (ss_cold s1) | within +-6 dB | 3.5 dB | M, bench macro |
+| gain_error_untrimmed (stretch) | -0.139 % (tt s3) | within +-2 % | 1.9 % | T, bench macro |
+| transistor_sndr | 70.48 dB (tt, 5 x 512 cycles pooled) | >= 62 dB | 8.5 dB | T, bench tone |
+| startup | 5.87 mV (ff_hot) | <= 50 mV | 44.1 mV | T, bench startup |
+| stage2_settling | 75.4 ns (ss_cold) | <= 150 ns | 74.6 ns | T, bench settle |
+| ota1_gain, ota2_gain | 66.67 dB (ss_cold) | >= 60 dB | 6.7 dB | S, benches ota1, ota2 |
+| ota1/2_gain_fs (own, +-0.815 V) | 60.63 dB (ff, 1.62 V, 125 C) | >= 60 dB | 0.63 dB | S, benches ota1, ota2 |
+| ota1/2_phase_margin | 68.40 deg (ota1, ff_hot) | >= 60 deg | 8.4 deg | S |
+| ota1/2_cm_phase_margin | 70.71 deg (ota2, tt) | >= 45 deg | 25.7 deg | S |
 | ota_sat_margin (own) | 75.6 mV (ss_cold) | >= 50 mV | 25.6 mV | S, bench margins (signoff/margins.toml) |
-| ota1_offset_sigma (own) | 0.703 mV (tt, 30 draws) | <= 1 mV | 0.30 mV | S, bench ota1 |
-| y_setup, y_hold (own) | 172.0 ns (ss_cold, 125 C), 205.0 ns (ff_hot, -40 C) | >= 25 ns | 147 ns | T, bench ytiming |
+| ota1_offset_sigma (own) | 0.607 mV (tt, 30 draws) | <= 1 mV | 0.39 mV | S, bench ota1 |
+| comparator_offset (own) | -5.27 mV (ff_hot s4) | within +-15 mV | 9.7 mV | T, bench comparator_offset |
+| comparator_hysteresis (own) | +0.059 mV (ss_cold s1) | within +-5 mV | 4.9 mV | T, bench comparator_offset |
+| comparator_decision (own) | 4.77 ns at 1 mV (ss_cold s1) | <= 20 ns | 15.2 ns | T, bench comparator_offset |
+| y_setup, y_hold (own) | 167.3 ns (ss_cold, 125 C), 206.9 ns (ff_hot, -40 C) | >= 25 ns | 142 ns | T, bench ytiming |
 | logic_bench, logic_reset | 0 failures, 0 unknown bits | 0 | - | RTL in Icarus |
 | flow rows | 0 violations; setup / hold +19.92 / +0.825 ns slow, +19.97 / +0.193 ns fast | 0; >= 0 | 0.19 ns | R, flow/run.sh |
 | array_range (trim_array) | 7.79 % (ff_hot) | >= 6 % | 1.8 % | E, bench array |
 | tgate_ron (tgate) | 3.05 kohm (ss_cold, at 0.89 V) | <= 3.7 kohm | 0.65 kohm | E, bench switch |
 | clkgen_gap (clkgen) | 7.71 ns (tt) | >= 4 ns | 3.7 ns | E, bench clock |
+| bias_supply (bias) | 51.67 uA (ff_hot) | <= 60 uA | 8.3 uA | E, bench bias |
 | comparator_decide (comparator) | 4.74 ns (ss_cold) | <= 20 ns | 15.3 ns | E, bench decide |
 
-The picked code was the least-abs(delta) code in 12 of the 15 macro runs and its neighbour in
-three (ss_cold and ff_hot), which is no miss. Bench macro at the five crossings, nominal, and
-every block bench there are in `crossings/README.md`.
+Beside the rows, bench macro prints the input-referred noise as .noise estimates (M): from
+100 Hz to 2 kHz, 5.22-5.33 uV rms of OTA1's fitted flicker beside 8.17-8.19 uV of white noise at
+tt (5.15-5.29 and 7.08-7.11 at ss_cold, 5.58-5.67 and 9.61-9.63 at ff_hot); from 0.1 to 10 Hz,
+6.48-6.61 uV of flicker, extrapolated from the fit, beside 0.59 uV of white at tt.
+
+The picked code was the least-abs(delta) code in all 15 macro runs. Bench macro at the five
+crossings, nominal, and every block bench there are in `crossings/README.md`, run on the circuit
+before this revision's comparator, bias start-up and drawn leaves, and not run again.
 
 CI's time on this 8-core machine, from the CI log (`tools/ci_time.py`):
 
 | bench | runs | core-minutes | longest run | cycles |
 |---|---|---|---|---|
-| macro | 15 | 220 | 16.4 min | 4890 |
-| tone | 1 (5 records) | 108 | 23 min wall | 2915 |
-| all others | 82 | 21 | 2.2 min | - |
-| make test | | about 350 | | 2915 s |
+| macro | 15 | 290 | 24.4 min | 5080 |
+| tone | 1 (5 records) | 125 | 26 min wall | 2635 |
+| comparator_offset | 10 | 13 | 1.5 min | - |
+| all others (macro configuration) | 64 | 29 | 2.8 min | - |
+| drawn leaves' and margins configurations | 20 | 4 | 0.8 min | - |
+| make test | | 458 | | 3882 s |
 
-The 15 macro runs and the tone's five records set the time. On a machine 2.8 times slower the
-same work would take about 140 minutes, over CI's 120-minute limit.
+The 15 macro runs and the tone's five records set the time: `.ci/run` on a clean clone of
+9bc7b80 took 65 minutes, over the 55 minutes that CI's 120-minute limit leaves for a machine 2.8
+times slower (pending: ci_time_55). The held-temperature records add 5.7 core-minutes to each
+tt macro run, and every whole-circuit cycle ran about 28 % slower than in the run before while
+the tone's records and the macro's runs shared the cores.
 
 ## Open items
 

@@ -115,50 +115,67 @@ mismatch sample, and `make trim` runs it over 20 samples a corner.
 ## 6. Performance
 
 The following table gives every locked row and the project's own rows over the corners and
-mismatch samples that each row names, from run CI; a figure in parentheses is from run M1
-(nominal devices) at a corner that the row does not judge. "own" marks a row of the project's
-own; the others are the locked specification's.
+mismatch samples that each row names, from run CI. "own" marks a row of the project's own; the
+others are the locked specification's.
 
 | row | condition | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| gain_error_trimmed | gain error at the model's pick, fitted on the whole circuit, 5 samples | -0.101 to -0.017 % | -0.343 to -0.058 % | -0.358 to +0.230 % | within +-1 % | transistors, extracted |
-| gain_error_untrimmed (stretch) | delta at mid code 16, 5 samples | -0.092 to -0.008 % | (+1.845 %) | (-1.829 %) | within +-2 % | transistors, extracted |
-| dc_accuracy | u = 0.3, 256 cycles, 128x128 triangular window, minus u, 5 samples | -0.00154 to +0.00066 FS | -0.00129 to +0.00090 FS | -0.00166 to +0.00090 FS | within +-0.005 FS | transistors, extracted |
-| model_agreement | model minus transistors on that windowed mean, 5 samples | -0.000122 to +0.000122 FS | 0 to +0.000122 FS | -0.000122 to +0.000366 FS | within +-0.005 FS | model and transistors |
-| analog_power | mean supply power while converting, 5 samples | 0.386 to 0.404 mW | (0.345 mW) | (0.472 mW) | <= 1.2 mW | transistors |
-| model_sndr (stretch 68 dB) | -6 dBFS at bin 127 of 2^16, after trim, 5 samples | 72.23 to 73.14 dB | 72.12 to 73.29 dB | 71.94 to 72.66 dB | >= 62 dB | model |
-| model_low_band_noise | leak-free pair under the -6 dBFS tone, 5 samples | -0.44 to +0.92 dB | -2.58 to +1.16 dB | -0.50 to +2.67 dB | within +-6 dB | model |
-| model_low_band_noise_white (own) | the same pair under the white stimulus, 5 samples | -0.28 to +1.98 dB | -0.56 to +1.04 dB | -0.30 to +2.69 dB | within +-6 dB | model |
-| model_sndr_mid (own) | model at mid code, bin 31 of 2^14 | 71.67 dB | - | - | >= 62 dB | model |
-| transistor_sndr | whole circuit, -6 dBFS at 5 kHz, 5 x 512 cycles pooled, mid code | 72.26 dB | - | - | >= 62 dB | transistors, extracted |
-| startup | output common mode from vcm 25 cycles after the supply ramp | 1.17 to 2.33 mV over the corners | | | <= 50 mV | transistors, extracted |
-| stage2_settling | stage two's largest step to 0.1 % | - | 74.7 ns | - | <= 150 ns | schematic, extracted array |
-| ota1_gain, ota2_gain | smallest loaded DC gain over 0 to +-0.65 V | 68.7 dB | 66.2 dB | 69.3 dB | >= 60 dB | schematic |
-| ota1/2_gain_fs (own) | the same at +-0.815 V, the full-scale swing with the comparator's offset | 67.8 dB | 64.9 dB | 66.8 dB | >= 60 dB | schematic |
-| (own, crossings) | gain over the swing / at +-0.815 V, ff and ss at 1.62 V, 125 C | - | 65.67 / 60.68 dB | 65.85 / 60.14 dB | >= 60 dB | schematic |
-| ota1/2_phase_margin | smaller of phi1 and phi2 | >= 68.7 deg over the corners | | | >= 60 deg | schematic |
-| ota1/2_cm_phase_margin | common-mode loop from two injections and node voltages, smaller phase | >= 70.3 deg over the corners | | | >= 45 deg | schematic |
-| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing (margins configuration) | 82.7 mV | 75.6 mV | 81.2 mV | >= 50 mV | schematic |
-| ota1_offset_sigma (own) | OTA1 input-referred offset, one sigma, 30 draws | 0.703 mV | - | - | <= 1 mV | schematic |
-| clkgen_gap_after_delay (own) | delayed phase falls before the other rises, -40 and 125 C | >= 2.81 ns over the corners | | | >= 1 ns | schematic |
-| y_setup, y_hold (own) | section 4 | >= 172.0 / 205.0 ns over the corners | | | >= 25 ns | transistors, extracted |
+| gain_error_trimmed | gain error at the model's pick, fitted on the whole circuit, 5 samples | -0.155 to -0.112 % | -0.152 to -0.090 % | +0.152 to +0.211 % | within +-1 % | extracted |
+| gain_error_held_cold, _hot (own) | the 27 C pick held at -40 C / 125 C, stage records of 20 cycles, 5 samples | -0.135 to -0.073 % / -0.139 to -0.082 % | - | - | within +-1 % | extracted |
+| gain_error_untrimmed (stretch) | delta at mid code 16, 5 samples | -0.139 to -0.083 % | - | - | within +-2 % | extracted |
+| dc_accuracy | u = 0.3, 256 cycles, 128x128 triangular window, minus u, 5 samples | -0.00068 to +0.00115 FS | -0.00093 to +0.00090 FS | -0.00056 to +0.00151 FS | within +-0.005 FS | extracted |
+| model_agreement | model minus transistors on that windowed mean, 5 samples | -0.000122 to +0.000122 FS | 0 to +0.000244 FS | 0 to +0.000244 FS | within +-0.005 FS | model and extracted |
+| analog_power | mean supply power while converting, 5 samples | 0.390 to 0.402 mW | - | - | <= 1.2 mW | extracted |
+| model_sndr (stretch 68 dB) | -6 dBFS at bin 127 of 2^16, after trim, 5 samples | 71.74 to 73.19 dB | 72.28 to 73.08 dB | 71.90 to 72.37 dB | >= 62 dB | model |
+| model_low_band_noise | leak-free pair under the -6 dBFS tone, 5 samples | -0.46 to +0.88 dB | -1.29 to +0.41 dB | -0.65 to +1.15 dB | within +-6 dB | model |
+| model_low_band_noise_white (own) | the same pair under the white stimulus, 5 samples | -0.41 to +1.85 dB | +0.20 to +2.47 dB | -1.10 to +1.72 dB | within +-6 dB | model |
+| model_sndr_mid (own) | model at mid code, bin 31 of 2^14 | 72.98 dB | - | - | >= 62 dB | model |
+| transistor_sndr | whole circuit, -6 dBFS at 5 kHz, 5 x 512 cycles pooled, mid code | 70.48 dB | - | - | >= 62 dB | extracted |
+| startup | output common mode from vcm 25 cycles after the supply ramp | 4.75 mV | 4.03 mV | 5.87 mV | <= 50 mV | extracted |
+| stage2_settling | stage two's largest step to 0.1 %, a held +10 mV before it | - | 75.4 ns | - | <= 150 ns | extracted |
+| ota1_gain, ota2_gain | smallest loaded DC gain over 0 to +-0.65 V | 69.1 dB | 66.7 dB | 69.6 dB | >= 60 dB | schematic |
+| ota1/2_gain_fs (own) | the same at +-0.815 V, full scale and three sigma of the comparator's offset | 68.3 dB | 65.5 dB | 67.1 dB | >= 60 dB | schematic |
+| (own, crossings) | gain at +-0.815 V, ff and ss at 1.62 V, 125 C | - | 61.06 dB | 60.63 dB | >= 60 dB | schematic |
+| ota1/2_phase_margin | smaller of phi1 and phi2 | 68.75 / 70.34 deg | 68.72 / 68.65 deg | 68.40 / 69.78 deg | >= 60 deg | schematic |
+| ota1/2_cm_phase_margin | common-mode loop from node voltages, smaller phase | 80.6 / 70.7 deg | 81.2 / 72.1 deg | 80.1 / 71.9 deg | >= 45 deg | schematic |
+| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing (margins configuration) | 82.7 mV | 75.6 mV | 81.3 mV | >= 50 mV | schematic |
+| ota1_offset_sigma (own) | OTA1 input-referred offset, one sigma, 30 draws | 0.607 mV | - | - | <= 1 mV | schematic |
+| comparator_offset (own) | trip point after a +1 and a -1 decision, their mean, 5 samples | - | -4.95 to +0.32 mV | -5.27 to -0.32 mV | within +-15 mV | extracted |
+| comparator_hysteresis (own) | the two trip points' difference, 5 samples | - | -0.029 to +0.059 mV | 0 to +0.029 mV | within +-5 mV | extracted |
+| comparator_decision (own) | clk to the output at 1 mV past the trip point, 5 samples | - | 4.43 to 4.77 ns | 1.92 to 1.97 ns | <= 20 ns | extracted |
+| clkgen_gap_after_delay (own) | delayed phase falls before the other rises, -40 and 125 C | 4.04 ns | 5.44 ns | 3.23 ns | >= 1 ns | extracted |
+| y_setup, y_hold (own) | section 4 | 174.0 / 210.7 ns | 167.3 / 217.3 ns | 178.1 / 206.9 ns | >= 25 ns | extracted |
 | logic_bench, logic_reset | jormash_dig against a reference sinc3 of the model's stream; unknown bits after reset | 0 failures; 0 | - | - | 0 | RTL in Icarus |
 | flow rows | route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5 % derate | 0; +19.92 / +0.825 ns; +19.97 / +0.193 ns | - | - | 0; >= 0 | routed |
 | array_range | the array alone, the smaller range from mid code (trim_array configuration) | 8.69 % | 9.64 % | 7.79 % | >= 6 % | extracted |
-| clkgen_gap (own) | the drawn clock generator alone, smaller non-overlap gap, 150 fF a line (clkgen configuration; G2) | 7.71 ns | 9.06 ns | 7.84 ns | >= 4 ns | extracted |
-| comparator_decide (own) | the drawn comparator alone, slowest decision at +-1 mV from reset and after full scale, y1's load as 292 fF (comparator configuration; G4) | 2.78 ns | 4.74 ns | 2.02 ns | <= 20 ns | extracted |
-| tgate_ron (own) | the drawn switch alone, largest R_on over 0.4 to 1.2 V (tgate configuration; G1) | 1.02 kohm | 3.05 kohm | 0.47 kohm | <= 3.7 kohm | extracted |
-| bias_supply (own) | the drawn bias block alone, supply current with the 10 uA reference (bias configuration; G3) | 50.68 uA | 49.40 uA | 51.67 uA | <= 60 uA | extracted |
+| clkgen_gap (own) | the drawn clock generator alone, smaller non-overlap gap, 150 fF a line (clkgen configuration) | 7.71 ns | 9.06 ns | 7.84 ns | >= 4 ns | extracted |
+| comparator_decide (own) | the drawn comparator alone, slowest decision at +-1 mV from reset and after full scale (comparator configuration) | 2.78 ns | 4.74 ns | 2.02 ns | <= 20 ns | extracted |
+| tgate_ron (own) | the drawn switch alone, largest R_on over 0.4 to 1.2 V (tgate configuration) | 1.02 kohm | 3.05 kohm | 0.47 kohm | <= 3.7 kohm | extracted |
+| bias_supply (own) | the drawn bias block alone, supply current with the 10 uA reference (bias configuration) | 50.68 uA | 49.40 uA | 51.67 uA | <= 60 uA | extracted |
 
-Beside the rows, run M1 (tt, nominal) reads a comparator decision of 1.5 ns against a phase
-budget of 189 ns, a noise estimate of 111 uV rms a cycle at stage one's output and 263 uV at
-stage two's, and stage one's leak eps1 of about 1.6e-4. The pick lands on the code of least
-abs(delta) in 12 of the 15 CI runs and on its neighbour in the other three.
+Beside the rows, run CI's macro bench prints the input-referred noise of stage one as .noise
+estimates (model): OTA1's flicker term kf1/f, with kf1 fitted to the excess over the white floor
+from 100 Hz to 2 kHz (9.1e-12 to 9.5e-12 V^2 at tt over the samples), and the white noise of
+both integrators. The 0.1-10 Hz flicker figure extrapolates that fit below the band where it was
+made. The comparator's decision, 1.9-4.8 ns in these runs, sits far inside the phase budget of
+189 ns, and the pick landed on the code of least abs(delta) in all 15 runs.
+
+The following table gives those noise estimates in uV rms, differential, at stage one's input,
+over the five samples of each corner.
+
+| band | part | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 100 Hz to 2 kHz | flicker (fitted) | 5.22-5.33 | 5.15-5.29 | 5.58-5.67 |
+| 100 Hz to 2 kHz | white | 8.17-8.19 | 7.08-7.11 | 9.61-9.63 |
+| 0.1 to 10 Hz | flicker (extrapolated) | 6.48-6.61 | 6.38-6.56 | 6.92-7.03 |
+| 0.1 to 10 Hz | white | 0.59 | 0.51 | 0.69 |
 
 ## 7. Curves
 
 The plots are drawn by `tools/plot_datasheet.py` from run M1 (bench `macro` at tt, nominal)
-and run S1 (bench `settle` at ss_cold); thermal noise in the model is a .noise estimate.
+and run S1 (bench `settle` at ss_cold), on the circuit of their commit (section 10), before this
+revision's comparator, bias start-up and drawn leaves; they were not drawn again. Thermal noise in
+the model is a .noise estimate.
 
 ![model spectrum after trim](img/model_spectrum.png)
 
@@ -262,8 +279,13 @@ regeneration by a third.
 
 ## 9. Limits of this datasheet
 
-- Noise figures are `.noise` estimates: kT/C at the typical MIM capacitance at every corner, and
-  OTA noise integrated from 1 kHz to 10 GHz, not a periodic noise analysis.
+- Noise figures are `.noise` estimates, not a periodic noise analysis: kT/C at the typical MIM
+  capacitance at every corner, OTA noise integrated from 1 kHz to 10 GHz, and OTA1's flicker
+  noise as kf1/f fitted from 100 Hz to 2 kHz; its 0.1-10 Hz figure is an extrapolation.
+- CI took 65 minutes on a clean clone, over the 55 minutes that leave room for a slower machine
+  (pending: ci_time_55).
+- The OTA is not drawn, and the drawn switch's extraction is not in the whole-circuit benches
+  (pending: draw_ota, tgate_key).
 - The transistor SNDR comes from five records of 512 cycles; its estimator scatters by -2.65 /
   +2.4 dB (5-95 %) on the model's streams of that length, not the +-2 dB that the architecture
   names (pending: tone_scatter_2db).
@@ -283,7 +305,7 @@ Each figure above names one of these runs.
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone: both sign-off configurations SIGNOFF PASS, 15 macro runs, the tone bench; make test 2915 s | 268cd19 |
+| CI | `.ci/run` on a clean clone: all seven sign-off configurations SIGNOFF PASS (50 of 50 items of the macro's, faults 3 of 3), 15 macro runs, the tone bench; make test 3882 s | 9bc7b80 |
 | M1 | `signoff sim signoff/jormash.toml macro --corner tt,ss_cold,ff_hot --samples 0` | 0d75069 |
 | X1 | `signoff sim crossings/crossings.toml macro --corner C --samples 0`, five crossings | 0d75069 |
 | S1 | `signoff sim signoff/jormash.toml settle --corner ss_cold --samples 0` | 0d75069 |
@@ -295,6 +317,4 @@ Each figure above names one of these runs.
 | G4 | `signoff run signoff/comparator.toml`: SIGNOFF PASS, about 1.0 core-minute | 6f91342 |
 | O1 | `benches/comparator_offset.sp` at tt on G4's extraction (build/signoff/comparator/spec/decide/tt/cells.spice) and on the schematic, no mismatch | 6f91342 |
 
-Commits after 268cd19 change documents, plots and the plot script's wording, and move the
-macro and tone benches' link to the combiner into one function (bench macro at tt, nominal,
-reads the same figures after it).
+Commits after 9bc7b80 change documents and add one row to `signoff/pending` (ci_time_55).

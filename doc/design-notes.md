@@ -499,3 +499,15 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   stood 0.15 um from the next (psdm.1: 0.38), and the lowest fingers sat 19 um from the ntap
   rail above them (Magic's LU.3: under 15 um). Fix: one psdm over each stack, and a second ntap
   strip along the n-well's lower edge, tied to vdda through the well.
+
+## CI time
+
+- **CI took 65 minutes on a clean clone, over the 55-minute budget** (`.ci/run`, commit 9bc7b80,
+  make test 3882 s, 458 core-minutes against 381 in the run before). Bench macro took 290
+  core-minutes against 236, the tone 125 against 121 for fewer cycles (2635 against 2915), the
+  comparator offset bench 13. Cause: the held-temperature records (about 5.7 core-minutes a tt
+  run at reltol 1e-4), the offset bench, and whole-circuit cycles about 28 % dearer than in the
+  run before (tone 2.86 against 2.22 core-seconds a cycle) while twelve simulations shared eight
+  cores; the 61-cycle records timed for the layout keys showed no cost from the keys themselves.
+  Not fixed in this revision (pending: ci_time_55); a shorter held record and a schedule that
+  keeps the macro runs off the tone's cores are the next things to try.
