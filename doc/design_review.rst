@@ -268,7 +268,7 @@ stages are drawn, the chopper and the decimation ratios) and have no fix yet.
        break in the sinks' gate wire within 0.7 deg); the margins moved to their own
        schematic configuration.
      - Benches ``ota1``, ``ota2`` (rows on cm_pm_deg, CI); ``signoff/margins.toml`` (CI);
-       ``tests/test_ota_loop_meas.py``.
+       ``tests/test_ota_loop_meas.py``. The OTA is not drawn yet (pending: draw_ota).
    * - R27
      - Stage two's capacitors need one unit before the stages are drawn.
      - medium
@@ -290,4 +290,5 @@ stages are drawn, the chopper and the decimation ratios) and have no fix yet.
      - The bias start-up branch let the settling shrink (macro window from cycle 3, stage
        record after 3 cycles, tone discards 8); each layout key timed on a whole-circuit record
        before it was added.
-     - The README's core-minute table (CI); ``doc/design-notes.md`` (timings).
+     - The README's core-minute table (CI); ``doc/design-notes.md`` (timings). Not met: CI took
+       65 minutes on a clean clone of 9bc7b80 (pending: ci_time_55).
