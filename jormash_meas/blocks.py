@@ -474,7 +474,7 @@ def flicker_fit(freq, density):
 
     The white floor is the density at 1 MHz; kf1 is chosen so that kf1/f holds the spectrum's
     excess over that floor from 100 Hz to 2 kHz. The measured slope there is near f^-0.86, so a
-    single point fit would misstate the band. At these frequencies the loop holds the top plates
+    least-squares fit of white + kf/f over a wider span would misstate the band. At these frequencies the loop holds the top plates
     at the OTA's input noise, which stage one takes with its input (the model's kf1_v2, V^2,
     differential). Returns {"kf1_v2", "white1_nv", "flicker_corner_hz"}.
     """

@@ -377,8 +377,8 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 
 ## Flicker noise and the held trim code
 
-- **A one-point fit of white + kf/f missed the low band by 12% at 100 Hz.** Fitted from 100 Hz
-  to 100 kHz, the stage-one .noise spectrum gave kf1 = 1.04e-11 V^2 and a 21.9 nV/rtHz floor,
+- **A least-squares fit of white + kf/f missed the low band by 12% at 100 Hz.** Fitted from
+  100 Hz to 100 kHz, the stage-one .noise spectrum gave kf1 = 1.04e-11 V^2 and a 21.9 nV/rtHz floor,
   against 16.7 nV/rtHz read at 1 MHz and 287 nV/rtHz at 100 Hz (model bench's .noise deck, tt,
   schematic). Cause: the spectrum falls as about f^-0.86 from 100 Hz to 1 kHz, not f^-1. Fix:
   the floor is read at 1 MHz and kf1 holds the excess over it from 100 Hz to 2 kHz
