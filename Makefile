@@ -24,25 +24,34 @@ build/rtl/jormash_dig.yosys.log: $(RTL_SV)
 	@mkdir -p $(@D)
 	yosys -q -l $@ -p 'read_slang $^ --top jormash_dig; synth -top jormash_dig; check -assert; stat'
 
-# What CI runs: the measurement code's tests, then the whole sign-off of both configurations,
-# then the open items.
-test: measure-tests signoff pending
+# What CI runs: the measurement code's tests beside the whole sign-off, then the open items.
+# The tests run in the background with their log shown after the sign-off, so that the two
+# outputs stay apart; a missing exit status counts as a failure.
+test: rtl layout
+	@mkdir -p build; rm -f build/measure-tests.rc
+	status=0; \
+	( $(PYTHON) -m pytest -q -p no:cacheprovider tests > build/measure-tests.log 2>&1; echo $$? > build/measure-tests.rc ) & \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait; echo "---- measurement code's tests (build/measure-tests.log) ----"; cat build/measure-tests.log; \
+	[ "$$(cat build/measure-tests.rc 2>/dev/null)" = 0 ] || { echo "make test: the measurement code's tests failed"; status=1; }; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 measure-tests:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration: the drawn cells' own (kind analog: DRC, LVS, extraction, one row each)
-# and the OTA and bias margins on the schematic first, since they are short, then the macro's.
+# Every configuration. The macro's sets the time, so it starts first, in the background, with
+# its output held in build/signoff-jormash.log; the drawn cells' own (kind analog: DRC, LVS,
+# extraction, one row each) and the schematic margins run beside it, one after another.
 # All run even if one fails; make fails at the end.
+LEAVES := trim_array tgate clkgen bias comparator margins
 signoff: rtl layout
-	status=0; signoff run signoff/trim_array.toml || status=1; \
-	signoff run signoff/tgate.toml || status=1; \
-	signoff run signoff/clkgen.toml || status=1; \
-	signoff run signoff/bias.toml || status=1; \
-	signoff run signoff/comparator.toml || status=1; \
-	signoff run signoff/margins.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
-	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/tgate build/signoff/clkgen build/signoff/bias build/signoff/comparator build/signoff/margins build/signoff/jormash || status=1; exit $$status
+	@mkdir -p build; rm -f build/signoff-jormash.rc
+	status=0; \
+	( signoff run $(CONFIG) > build/signoff-jormash.log 2>&1; echo $$? > build/signoff-jormash.rc ) & \
+	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || status=1; done; \
+	wait; echo "---- $(CONFIG) (build/signoff-jormash.log) ----"; cat build/signoff-jormash.log; \
+	[ "$$(cat build/signoff-jormash.rc 2>/dev/null)" = 0 ] || status=1; \
+	$(PYTHON) tools/ci_time.py $(foreach leaf,$(LEAVES),build/signoff/$(leaf)) build/signoff/jormash || status=1; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

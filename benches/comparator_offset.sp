@@ -99,7 +99,7 @@ let tq     = tb + 15e-9
 let tprior = tb - 2e-9
 
 * ---- results and loop state, made before the first run so every plot sees them
-let errors    = 0
+let wrong     = 0
 let undecided = 0
 let trip      = vector(2)
 let side      = 0
@@ -134,7 +134,7 @@ while side lt 2
     meas tran before find v(q) at=$&tprior
     meas tran after find v(q) at=$&tq
     if (before gt supply/2) ne (sgn gt 0)
-      let errors = errors + 1
+      let wrong = wrong + 1
     end
     if (after gt 0.1*supply) & (after lt 0.9*supply)
       let undecided = undecided + 1
@@ -150,7 +150,7 @@ while side lt 2
   end
   let edge = range*(1 - 2^(1 - steps))
   if (abs(low) ge edge) | (abs(high) ge edge)
-    let errors = errors + 1
+    let wrong = wrong + 1
   end
   let trip[side] = (low + high)/2
   let side = side + 1
@@ -175,7 +175,7 @@ while side lt 2
   end
   meas tran after find v(q) at=$&tq
   if (after gt half) ne (sgn gt 0)
-    let errors = errors + 1
+    let wrong = wrong + 1
   end
   if dk gt slowest
     let slowest = dk
@@ -190,7 +190,7 @@ let hyst_mv   = 1e3*(trip[1] - trip[0])
 let decide_ns = 1e9*slowest
 let trip_plus_mv  = 1e3*trip[0]
 let trip_minus_mv = 1e3*trip[1]
-if (errors gt 0) | (undecided gt 0)
+if (wrong gt 0) | (undecided gt 0)
   let offset_mv = 999
   let hyst_mv   = 999
   let decide_ns = 999
@@ -200,7 +200,7 @@ echo "hyst_mv = $&hyst_mv"
 echo "decide_ns = $&decide_ns"
 echo "trip_plus_mv = $&trip_plus_mv"
 echo "trip_minus_mv = $&trip_minus_mv"
-echo "errors = $&errors"
+echo "wrong = $&wrong"
 echo "undecided = $&undecided"
 .endc
 .end

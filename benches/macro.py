@@ -30,7 +30,7 @@ SEED_SEARCH   = 1729    # the search's white input: this plus the tool's seed
 NSETTLE       = 3       # whole-circuit cycles after the ramp, before the window: 3 and 8 read the same gain to 0.0005 %
 HELD_FROM_C   = 27      # the corner whose pick is held over temperature
 HELD_AT_C     = (-40, 125)
-HELD_CYCLES   = 20      # one code's record: stage two's five coefficients from 20 steps
+HELD_CYCLES   = 10      # one code's record: stage two's five coefficients from 10 steps (20 moved the error 0.009 %)
 
 
 # ---- Time ------------------------------------------------------------------
@@ -207,11 +207,11 @@ def main(argv):
     if float(env["temp"]) == HELD_FROM_C:
         for temp in HELD_AT_C:
             held_cycles += RAMP_CYCLES + SETTLE_CYCLES + SEGMENT_SETTLE + HELD_CYCLES + 1
+            label = f"m{-temp}" if temp < 0 else f"{temp}"
             held_rng = np.random.default_rng(SEED_STIMULUS)
-            (held_one, _), (held_two, _) = stage_record(env, held_rng, [pick], f"held_{temp:+d}".replace("-", "m"),
+            (held_one, _), (held_two, _) = stage_record(env, held_rng, [pick], f"held_{label}",
                                                         segment_cycles=HELD_CYCLES, temp=temp)
             error = charge.delta(held_two["alpha"][pick], held_one["a1y"], held_two["gamma"])
-            label = f"m{-temp}" if temp < 0 else f"{temp}"
             print(f"gain_error_held_{label}_pct = {100 * error:.4f}")
         clock.lap("held")
 

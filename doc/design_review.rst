@@ -233,18 +233,20 @@ stages are drawn, the chopper and the decimation ratios) and have no fix yet.
      - high
      - Input pair 12 x 0.3 um and both cross-coupled pairs 4 x 0.3 um: sigma(Vos) 4.25 mV over
        30 samples at tt (schematic); the full-scale gain rows judge +-0.815 V.
-     - Bench ``comparator_offset`` (rows comparator_offset, comparator_hysteresis,
-       comparator_decision at ss_cold and ff_hot, 5 samples each); rows ota1/ota2_gain_fs at
-       +-0.815 V over the corners and both crossings (CI).
+     - Deck ``benches/comparator_offset.sp``, run once in every bench ``macro`` run (rows
+       comparator_offset, comparator_hysteresis, comparator_decision at tt, ss_cold and ff_hot,
+       5 samples each); rows ota1/ota2_gain_fs at +-0.815 V over the corners and both
+       crossings (CI).
    * - R23
      - No bench resolved a comparator decision in time: the settle bench's misread of a held
        +10 mV at ff_hot was its 0.25 ns step ringing through the regeneration.
      - high
-     - Breakpoints around clk's edges: every 5 ps in the offset deck, every 50 ps in the settle
-       bench, which holds +10 mV again; the stage record's delta checked with its maximum step
-       cut fourfold.
-     - Benches ``comparator_offset`` and ``settle`` (CI); the step check, once outside CI, in
-       ``doc/design-notes.md`` (delta at code 16 -0.0422 against -0.0418 %).
+     - Breakpoints around clk's edges: every 5 ps in the offset deck, which also gives the
+       model its comparator delay, every 50 ps in the settle bench, which holds +10 mV again;
+       the stage record's delta checked with its maximum step cut fourfold.
+     - Bench ``macro`` (the offset deck in every run) and bench ``settle`` (CI); the step
+       check, once outside CI, in ``doc/design-notes.md`` (delta at code 16 -0.0422 against
+       -0.0418 %).
    * - R24
      - The model's noise was white; OTA1's flicker corner lies near 30 kHz and gives about
        5.5 uV rms from 100 Hz to 2 kHz at stage one's input.
@@ -258,7 +260,7 @@ stages are drawn, the chopper and the decimation ratios) and have no fix yet.
      - The trim code was picked at each corner's own temperature; a part is trimmed once.
      - medium
      - Per tt sample, the code picked at 27 C is held at -40 and 125 C in stage records of
-       20 cycles at that code.
+       10 cycles at that code.
      - Rows gain_error_held_cold and gain_error_held_hot (within +-1 %, tt, 5 samples; CI).
    * - R26
      - The OTA benches read the sinks' gm and every device's Vds and Vdsat by name, which an

@@ -273,88 +273,29 @@ def block_deck(env, path, name, mismatch=True):
     return figures(ngspice(folder, text))
 
 
-COMPARATOR_BENCH = ROOT / "benches" / "blocks" / "comparator.sp"
-OFFSET_RANGE_V = 0.2     # the offset search's half range: tt samples read -38 to +34 mV
-OFFSET_STEPS = 13        # halvings: 0.05 mV, against the bench's 1 mV of overdrive
-
-# The first decision of the comparator bench, at tr1, sees +1 mV + vos; each run starts again
-# from the supply ramp, so no decision remembers another.
-OFFSET_CONTROL = """\
-.control
-set num_threads=1
-save q vdda
-let low = -{range}
-let high = {range}
-let step = 0
-while step lt {steps}
-  let middle = (low + high)/2
-  alterparam vos = $&middle
-  reset
-  tran 0.05n 345n
-  meas tran supply find v(vdda) at=250n
-  meas tran decided find v(q) at=340n
-  if decided gt supply/2
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-let offset_mv = ((low + high)/2 + 1e-3)*1e3
-let low_mv = low*1e3
-let high_mv = high*1e3
-echo "offset_mv = $&offset_mv"
-echo "low_mv = $&low_mv"
-echo "high_mv = $&high_mv"
-.endc
-.end
-"""
-
-
-def comparator_offset_v(env):
-    """The comparator's input-referred offset (V) under the sample's mismatch draw: a bisection
-    on its bench's vos, one short run a step, in one ngspice session (the draw holds across
-    alterparam and reset)."""
-    lines = COMPARATOR_BENCH.read_text().splitlines()
-    body = lines[1:lines.index(".control")]
-    text = "\n".join([lines[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', *body,
-                      OFFSET_CONTROL.format(range=OFFSET_RANGE_V, steps=OFFSET_STEPS)])
-    found = figures(ngspice(Path(env["dir"]) / "comparator_offset", text))
-    if not {"offset_mv", "low_mv", "high_mv"} <= found.keys():
-        raise MeasurementError(f"the comparator's offset search printed {sorted(found)}")
-    edge = 1e3 * OFFSET_RANGE_V * (1 - 2.0**-(OFFSET_STEPS - 1))
-    if abs(found["low_mv"]) >= edge or abs(found["high_mv"]) >= edge:
-        raise MeasurementError(f"the comparator's offset lies outside +-{1e3 * OFFSET_RANGE_V:g} mV")
-    return found["offset_mv"] * 1e-3
+OFFSET_BENCH = ROOT / "benches" / "comparator_offset.sp"
 
 
 def comparator_decision(env):
-    """The comparator's slowest small-input decision time (ns), clock edge to output at vdd/2, and
-    its input-referred offset (mV), under the sample's own mismatch draw.
+    """The comparator's decision time (ns) at 1 mV past its own trip point, the slower of the two
+    directions, clock edge to output at vdd/2, with its input-referred offset and hysteresis
+    (mV), under the sample's own mismatch draw: benches/comparator_offset.sp, whose 5 ps
+    breakpoints resolve the regeneration.
 
-    The bench's +-1 mV decisions are centred on the offset that the same draw gives (its vos):
-    the model has no comparator offset, so the figure is the decision time at 1 mV of overdrive.
-    One figure serves both comparators (the same cell, loads alike).
+    The model has no comparator offset, so the delay at 1 mV of overdrive is the figure it
+    takes; one figure serves both comparators (the same cell, loads alike).
     """
-    offset = comparator_offset_v(env)
-    text = COMPARATOR_BENCH.read_text()
-    text, count = re.subn(r"(?m)^(\.param .*\bvos=)0\b", rf"\g<1>{offset:.6g}", text)
-    if count != 1:
-        raise MeasurementError(f"{COMPARATOR_BENCH}: no single '.param ... vos=0' to set the offset")
-    deck_path = Path(env["dir"]) / "comparator_centred.sp"
-    deck_path.write_text(text)
-    found = block_deck(env, deck_path, "comparator")
-    if found.get("correct") != 1.0:
-        raise MeasurementError(f"the comparator block decided wrongly (correct = {found.get('correct')})")
-    delay = found.get("decide_ns")
-    if delay is None or not 0 < delay < T * 1e9:
-        raise MeasurementError(f"the comparator block gave no decision time (decide_ns = {delay})")
-    return delay, offset * 1e3
-
-
-def comparator_delay_ns(env):
-    """The comparator's decision time (ns) at 1 mV of overdrive under the sample's mismatch draw."""
-    return comparator_decision(env)[0]
+    found = block_deck(env, OFFSET_BENCH, "comparator_offset")
+    missing = {"offset_mv", "hyst_mv", "decide_ns", "wrong", "undecided"} - found.keys()
+    if missing:
+        raise MeasurementError(f"{OFFSET_BENCH.name} printed no {sorted(missing)}")
+    if found["wrong"] or found["undecided"]:
+        raise MeasurementError(f"the comparator decided wrongly or not at all "
+                               f"(wrong = {found['wrong']:g}, undecided = {found['undecided']:g})")
+    delay = found["decide_ns"]
+    if not 0 < delay < T * 1e9:
+        raise MeasurementError(f"the comparator gave no decision time (decide_ns = {delay})")
+    return delay, found["offset_mv"], found["hyst_mv"]
 
 
 # The kit's typical MIM model, C = 2.0 fF/um2 * (w + 0.15)*(l + 0.15) with no perimeter term;
@@ -556,9 +497,10 @@ def model_blocks(env, noise=True):
     """The model's parameters that block benches give besides the stage record, printed: the
     comparators' delay held against the phase budget, and (noise=True) the .noise estimate.
     Returns (delays, noise or None) for model_parameters."""
-    delay, offset_mv = comparator_decision(env)
+    delay, offset_mv, hyst_mv = comparator_decision(env)
     print(f"comparator_delay_ns = {delay:.3f}")
     print(f"comparator_offset_mv = {offset_mv:.3f}")
+    print(f"comparator_hyst_mv = {hyst_mv:.3f}")
     delays = {"t_cmp1_ns": delay, "t_cmp2_ns": delay, "t_budget_ns": PHASE_BUDGET_NS}
     if not noise:
         return delays, None

@@ -21,18 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 MEAS = ROOT / "benches" / "include" / "ota_loop_meas.sp"
 A0 = 3000.0
 
-NETWORK = """ideal OTA loop
-.subckt ota inp inn outp outn vcm vbn vbp vcasn vcasp phi1 phi1b phi2 phi2b vdda vssa
-Bd dp 0 V = {cmoff} + v(vcm) + 0.5*({a0}*(v(inp)-v(inn)) + {c}*({a0}*(v(inp)-v(inn)))^2)
-Bn dn 0 V = {cmoff} + v(vcm) - 0.5*({a0}*(v(inp)-v(inn)) + {c}*({a0}*(v(inp)-v(inn)))^2)
-Rp dp outp 1k
-Rn dn outn 1k
-Cp outp 0 10p
-Cn outn 0 10p
-Ccmc cmc 0 1p
-Rcmc cmc 0 1meg
-.ends ota
-.subckt loop
+# ---- the loop: the OTA under test in phi1 (a) and in phi2 (b), each around its own integrator;
+# {inj_a} and {inj_b} hold the extra sources of a test
+LOOP = """.subckt loop
 Vdd vdda 0 1.8
 Ib vdda ibias 10u
 Rib ibias 0 10k
@@ -46,7 +37,7 @@ VZNCa mna xna DC 0 AC 0
 VZNDa mna yna DC 0 AC 0
 IZPDa 0 ypa DC 0 AC 0
 IZNDa yna 0 DC 0 AC 0
-LAPa ypa vgna 1e9
+{inj_a}LAPa ypa vgna 1e9
 LANa yna vgpa 1e9
 CFaP vgna ypa 1p
 CFaN vgpa yna 1p
@@ -59,14 +50,27 @@ VZNCb mnb xnb DC 0 AC 0
 VZNDb mnb ynb DC 0 AC 0
 IZPDb 0 ypb DC 0 AC 0
 IZNDb ynb 0 DC 0 AC 0
-LAPb ypb vgnb 1e9
+{inj_b}LAPb ypb vgnb 1e9
 LANb ynb vgpb 1e9
 CFbP vgnb ypb 1p
 CFbN vgpb ynb 1p
 CSbP vgnb 0 1p
 CSbN vgpb 0 1p
 .ends loop
-Xloop loop
+"""
+
+NETWORK = """ideal OTA loop
+.subckt ota inp inn outp outn vcm vbn vbp vcasn vcasp phi1 phi1b phi2 phi2b vdda vssa
+Bd dp 0 V = {cmoff} + v(vcm) + 0.5*({a0}*(v(inp)-v(inn)) + {c}*({a0}*(v(inp)-v(inn)))^2)
+Bn dn 0 V = {cmoff} + v(vcm) - 0.5*({a0}*(v(inp)-v(inn)) + {c}*({a0}*(v(inp)-v(inn)))^2)
+Rp dp outp 1k
+Rn dn outn 1k
+Cp outp 0 10p
+Cn outn 0 10p
+Ccmc cmc 0 1p
+Rcmc cmc 0 1meg
+.ends ota
+{loop}Xloop loop
 .include {meas}
 .end
 """
@@ -76,7 +80,8 @@ def run(tmp_path, c, cmoff=0.0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed: the measurement cannot be checked")
     deck = tmp_path / "loop.sp"
-    deck.write_text(NETWORK.format(a0=A0, c=c, cmoff=cmoff, meas=MEAS))
+    deck.write_text(NETWORK.format(a0=A0, c=c, cmoff=cmoff, meas=MEAS,
+                                   loop=LOOP.format(inj_a="", inj_b="")))
     out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120).stdout
     figures = {}
@@ -146,52 +151,16 @@ Clp mf 0 {clp}
 Gcp outp 0 mf 0 {gmc}
 Gcn outn 0 mf 0 {gmc}
 .ends ota
-.subckt loop
-Vdd vdda 0 1.8
-Ib vdda ibias 10u
-Rib ibias 0 10k
-Vbn vbn 0 0.7
-Vcms vcms 0 0.8
-Rcm vcms vcm 100
-Xoa vgpa vgna xpa xna vcm vbn 0 0 0 vdda 0 0 vdda vdda 0 ota
-VZPCa mpa xpa DC 0 AC 0
-VZPDa ypa mpa DC 0 AC 0
-VZNCa mna xna DC 0 AC 0
-VZNDa mna yna DC 0 AC 0
-IZPDa 0 ypa DC 0 AC 0
-IZNDa yna 0 DC 0 AC 0
-ICMPa 0 xpa DC 0 AC 0
-ICMNa 0 xna DC 0 AC 0
-ICCa 0 xoa.cmc DC 0 AC 0
-LAPa ypa vgna 1e9
-LANa yna vgpa 1e9
-CFaP vgna ypa 1p
-CFaN vgpa yna 1p
-CSaP vgna 0 0.5p
-CSaN vgpa 0 0.5p
-Xob vgpb vgnb xpb xnb vcm vbn 0 0 0 0 vdda vdda 0 vdda 0 ota
-VZPCb mpb xpb DC 0 AC 0
-VZPDb ypb mpb DC 0 AC 0
-VZNCb mnb xnb DC 0 AC 0
-VZNDb mnb ynb DC 0 AC 0
-IZPDb 0 ypb DC 0 AC 0
-IZNDb ynb 0 DC 0 AC 0
-ICMPb 0 xpb DC 0 AC 0
-ICMNb 0 xnb DC 0 AC 0
-ICCb 0 xob.cmc DC 0 AC 0
-LAPb ypb vgnb 1e9
-LANb ynb vgpb 1e9
-CFbP vgnb ypb 1p
-CFbN vgpb ynb 1p
-CSbP vgnb 0 1p
-CSbN vgpb 0 1p
-.ends loop
-Xloop loop
+{loop}Xloop loop
 .control
 set ota_full
 .endc
 .include {meas}
 .end
+"""
+CM_INJECT = """ICMP{x} 0 xp{x} DC 0 AC 0
+ICMN{x} 0 xn{x} DC 0 AC 0
+ICC{x} 0 xo{x}.cmc DC 0 AC 0
 """
 
 
@@ -213,7 +182,8 @@ def test_common_mode_loop_from_node_voltages(tmp_path):
         pytest.fail("ngspice is not installed: the measurement cannot be checked")
     deck = tmp_path / "cm.sp"
     deck.write_text(NETWORK_CM.format(ro=1 / GO, co=CO, cc=CC, cp=CP, rcmc=RCMC, rlp=RLP, clp=CLP,
-                                      gmc=GMC, meas=MEAS))
+                                      gmc=GMC, meas=MEAS,
+                                      loop=LOOP.format(inj_a=CM_INJECT.format(x="a"), inj_b=CM_INJECT.format(x="b"))))
     out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120).stdout
     f = {m.group(1): float(m.group(2)) for m in

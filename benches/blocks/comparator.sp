@@ -14,8 +14,7 @@ jormash block bench: comparator decision time, polarity, start state, kickback, 
 * stage one's and stage two's DACs (four n and four p switch gates on each output, the
 * channels between a DAC node and vrefp or vrefn), the routing between the stages, and
 * the logic input on q.
-* vos shifts every decision's input by a fixed voltage: the model's comparator delay sets it
-* to a mismatch sample's own offset, so that the +-1 mV decisions keep their overdrive.
+* vos shifts every decision's input by a fixed voltage (0 here: the nominal offset is near 0).
 .param T=390.625n tr1=300n vos=0
 Vdd vdda 0 PWL(0 0 100n {vdd})
 Vss vssa 0 0

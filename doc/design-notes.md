@@ -511,3 +511,21 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   cores; the 61-cycle records timed for the layout keys showed no cost from the keys themselves.
   Not fixed in this revision (pending: ci_time_55); a shorter held record and a schedule that
   keeps the macro runs off the tone's cores are the next things to try.
+- **Where a whole-circuit cycle goes** (the macro's circuit deck cut to 34 cycles, tt, mismatch
+  sample 1 of the CI run above, alone on one core): 2.2 core-seconds a cycle, 406 accepted and
+  163 rejected time points a cycle at 3.6 iterations each, 72 % of the time in loading the
+  devices. The points crowd into the first 20 ns of each half period, in clusters about 1 ns
+  wide at the clock edge and at the clock generator's later edges (8-9, 11-12 and 16-19 ns),
+  about 25 points each. Taking the combiner's output bridges out changed nothing (19289 against
+  19318 points). The cycle's cost is the circuit's at the tolerances shown to converge
+  (trtol 1, reltol 1e-3), so the work is cut in counts, not in steps.
+- **CI time, first attempt** (not yet measured on a clean clone when written): the drawn
+  cells' configurations and the measurement code's tests run beside the macro's configuration
+  (about 3.3 minutes of one core that ran first); bench comparator_offset is gone from the
+  configuration, since bench macro runs the same deck once a run for the model's comparator
+  delay and its rows read the macro's figures (10 runs, 13 core-minutes, saved). The model's
+  delay now comes from 5 ps steps in place of the 0.05 ns bisection and centred deck: 2.761
+  against 2.758 ns, offset -4.39 against -4.35 mV (tt, sample 1, 58 core-seconds alone);
+  the held records take 10 cycles at the picked code in place of 20 (tt, sample 1, -40 C:
+  gain error -0.0643 % against -0.0728 % at 20 cycles and -0.0696 % at 14; a 10-cycle record
+  took 69 against 95 core-seconds), and bench model's mid-code record likewise.
