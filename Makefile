@@ -40,9 +40,10 @@ signoff: rtl layout
 	signoff run signoff/clkgen.toml || status=1; \
 	signoff run signoff/bias.toml || status=1; \
 	signoff run signoff/comparator.toml || status=1; \
+	signoff run signoff/ota.toml || status=1; \
 	signoff run signoff/margins.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
-	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/tgate build/signoff/clkgen build/signoff/bias build/signoff/comparator build/signoff/margins build/signoff/jormash || status=1; exit $$status
+	$(PYTHON) tools/ci_time.py build/signoff/trim_array build/signoff/tgate build/signoff/clkgen build/signoff/bias build/signoff/comparator build/signoff/ota build/signoff/margins build/signoff/jormash || status=1; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
