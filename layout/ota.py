@@ -65,8 +65,9 @@ def half(k):
 
 
 # Tracks bottom to top: each side's nets nested about tail, which keeps inp from inn, so that
-# every signal net couples to its own side's neighbours alone; the clocks furthest from inp/inn.
-TRACKS = ["vcasn", "vbn", "cmc", "csbn", "csan", "sn", "outn", "fn", "inp", "tail", "inn", "fp",
+# every signal net couples to its own side's neighbours alone; cmc between two bias lines, the
+# clocks furthest from inp and inn.
+TRACKS = ["vcasn", "cmc", "vbn", "csbn", "csan", "sn", "outn", "fn", "inp", "tail", "inn", "fp",
           "outp", "sp", "csap", "csbp", "vcm", "vcasp", "vbp", "phi1", "phi1b", "phi2", "phi2b"]
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vbp", "vcasn", "vcasp", "phi1", "phi1b",
          "phi2", "phi2b", "cmc"]
