@@ -37,23 +37,22 @@ def fingers(g, dr, s, w, l, nf, lvt=False):
 def half(k):
     """The columns of one half from the axis outward, k = "n" (outn, left) or "p" (outp,
     right): (nfet stack bottom to top, pfet stack bottom to top)."""
-    f = "fn" if k == "n" else "fp"
+    f, o = ("fn" if k == "n" else "fp"), "out" + k
     a = fingers("inp", "fn", "tail", 45, 1.5, 2, True)         # XM1*: input unit, side inp
     b = fingers("inn", "fp", "tail", 45, 1.5, 2, True)         # XM2*: input unit, side inn
     dummy = fingers("vssa", "vssa", "vssa", 45, 1.5, 2, True)
     top = fingers("vbp", f, "vdda", 96, 4, 4)                  # XMPA*/XMPB*: top source
     tail = fingers("vbn", "tail", "vssa", 13.5, 2, 1)          # XMT*: tail unit
     sink = fingers("cmc", "s" + k, "vssa", 13.5, 2, 1)         # XMS*: sink unit
-    casn = fingers("vcasn", "out" + k, "s" + k, 48, 1, 2)      # XMCN*: NMOS cascode
-    casp = fingers("vcasp", "out" + k, f, 192, 1, 8, True)     # XMCP*: PMOS cascode
-    o = "out" + k
+    casn = fingers("vcasn", o, "s" + k, 48, 1, 2)              # XMCN*: NMOS cascode
+    casp = fingers("vcasp", o, f, 192, 1, 8, True)             # XMCP*: PMOS cascode
 
     def sw(g, dr, s, p):
         return fingers(g, dr, s, 0.84 if p else 0.42, 0.35 if p else 0.15, 1, True)
     return [
         (b + a, top),                                          # lower row B, upper row A
         (a + b, top),                                          # lower row A, upper row B
-        (dummy + dummy, top),                                  # row ends
+        (dummy + dummy, top),                                  # both rows' ends
         (tail + tail, top),
         (casn, casp),
         (sink + sink, []),
@@ -69,8 +68,9 @@ def half(k):
 # clocks furthest from inp and inn.
 TRACKS = ["vcasn", "cmc", "vbn", "csbn", "csan", "sn", "outn", "fn", "inp", "tail", "inn", "fp",
           "outp", "sp", "csap", "csbp", "vcm", "vcasp", "vbp", "phi1", "phi1b", "phi2", "phi2b"]
-PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vbp", "vcasn", "vcasp", "phi1", "phi1b",
-         "phi2", "phi2b", "cmc"]
+# Labels: the ports, and cmc, which the loop benches reach by name
+LABELS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vbp", "vcasn", "vcasp", "phi1", "phi1b",
+          "phi2", "phi2b", "cmc"]
 
 d = Drawing("ota")
 
@@ -207,14 +207,14 @@ for s in (-1, 1):
         d.rect("m4", xb - 0.25, yv - 0.25, xb + 0.25, track_y[bnet] + 0.25)
         via3_track(xb, bnet)
 
-# ---- tracks: each spans its net's lines; ports labelled at their left end
+# ---- tracks: each spans its net's lines; labelled at their left end
 for net, xs in lines.items():
     y = track_y[net]
     xa, xb = min(xs) - 0.165, max(xs) + 0.165
     if xb - xa < 0.8:    # a net of one line: its track still needs the metal-3 minimum area
         xa, xb = (xa + xb) / 2 - 0.4, (xa + xb) / 2 + 0.4
     d.rect("m3", xa, y - 0.17, xb, y + 0.17)
-    if net in PORTS:
+    if net in LABELS:
         d.label("m3", net, min(xs), y)
 
 # ---- rails, taps and the n-well
@@ -231,5 +231,5 @@ d.rect("nwell", X1 - 0.4, YW0, X2 + 0.4, YT + 0.6)
 if __name__ == "__main__":
     gds = d.write()
     print(f"wrote {gds.relative_to(gds.parents[2])}")
-    png = d.picture(900, 300)
+    png = d.picture(900, 200)
     print(f"wrote {png.relative_to(png.parents[2])}")
