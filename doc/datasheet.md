@@ -152,6 +152,7 @@ others are the locked specification's.
 | comparator_decide (own) | the drawn comparator alone, slowest decision at +-1 mV from reset and after full scale (comparator configuration) | 2.78 ns | 4.74 ns | 2.02 ns | <= 20 ns | extracted |
 | tgate_ron (own) | the drawn switch alone, largest R_on over 0.4 to 1.2 V (tgate configuration) | 1.02 kohm | 3.05 kohm | 0.47 kohm | <= 3.7 kohm | extracted |
 | bias_supply (own) | the drawn bias block alone, supply current with the 10 uA reference (bias configuration) | 50.68 uA | 49.40 uA | 51.67 uA | <= 60 uA | extracted |
+| ota_gain (own) | the drawn OTA alone in the stage-one loop network, smallest loaded gain over 0 to +-0.65 V (ota configuration) | 68.24 dB | 65.54 dB | 68.83 dB | >= 60 dB | extracted |
 
 Beside the rows, run CI's macro bench prints the input-referred noise of stage one as .noise
 estimates (model): OTA1's flicker term kf1/f, with kf1 fitted to the excess over the white floor
@@ -277,6 +278,23 @@ regeneration by a third.
 
 ![The drawn comparator](img/comparator.png)
 
+The OTA is drawn by `layout/ota.py` (348.4 x 60.8 um) and is clean in Magic and KLayout DRC and
+matches in netgen LVS; its extraction adds 2.2 pF of wiring, most of it on the rails. It follows
+the bias block's plan: one column a device pair, nfets above a ptap rail (vssa), pfets below an
+ntap rail (vdda), one metal-3 track a net in the channel, and the outn half mirrored left of the
+axis and the outp half right. The input units stand in two rows about the axis, ABBA below and
+BAAB above, each unit two fingers of 22.5 um, with shorted dummies at both row ends; the top
+sources (four fingers of 24 um a unit), the cascodes, the tail units and the sinks mirror each
+other across it, and the six MIM capacitors lie in a row under the ptap rail, Cs, Cc, Cc on
+each side, their plates on metal-4 lines up to the tracks. Each side's tracks are nested about
+tail, so each net couples to its own side alone. Wiring, outn side / outp side: inp and inn
+50.7 / 51.2 fF, fn and fp 239.6 / 240.1, outn and outp 105.5 / 107.0; cmc 97.9 fF, 4.4 fF to
+each output. Its row limit is the specification's OTA gain, 60 dB over the integrator's swing
+(G5). In the stage-one loop network at tt the extraction reads 68.24 dB, a 67.45 deg phase
+margin and 127.7 MHz of GBW against 68.72 dB, 68.98 deg and 141.5 MHz on the schematic (G5).
+
+![The drawn OTA](img/ota.png)
+
 ## 9. Limits of this datasheet
 
 - Noise figures are `.noise` estimates, not a periodic noise analysis: kT/C at the typical MIM
@@ -284,8 +302,8 @@ regeneration by a third.
   noise as kf1/f fitted from 100 Hz to 2 kHz; its 0.1-10 Hz figure is an extrapolation.
 - CI took 65 minutes on a clean clone, over the 55 minutes that leave room for a slower machine
   (pending: ci_time_55).
-- The OTA is not drawn, and the drawn switch's extraction is not in the whole-circuit benches
-  (pending: draw_ota, tgate_key).
+- The drawn OTA's and the drawn switch's extractions are not in the whole-circuit benches
+  (pending: ota_key, tgate_key).
 - The transistor SNDR comes from five records of 512 cycles; its estimator scatters by -2.65 /
   +2.4 dB (5-95 %) on the model's streams of that length, not the +-2 dB that the architecture
   names (pending: tone_scatter_2db).
@@ -316,5 +334,6 @@ Each figure above names one of these runs.
 | G3 | `signoff run signoff/bias.toml`: SIGNOFF PASS, about 0.17 core-minutes | 45597a6 |
 | G4 | `signoff run signoff/comparator.toml`: SIGNOFF PASS, about 1.0 core-minute | 6f91342 |
 | O1 | `benches/comparator_offset.sp` at tt on G4's extraction (build/signoff/comparator/spec/decide/tt/cells.spice) and on the schematic, no mismatch | 6f91342 |
+| G5 | `signoff run signoff/ota.toml`: SIGNOFF PASS, about 0.8 core-minutes; the schematic figures by `signoff sim signoff/ota.toml ota --schematic` | 8e796d0 |
 
 Commits after 9bc7b80 change documents and add one row to `signoff/pending` (ci_time_55).

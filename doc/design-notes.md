@@ -500,6 +500,29 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   rail above them (Magic's LU.3: under 15 um). Fix: one psdm over each stack, and a second ntap
   strip along the n-well's lower edge, tied to vdda through the well.
 
+## OTA layout
+
+- **First DRC: nsdm.1 and psdm.1 (24 and 38 markers) and via3.5 (6 in KLayout, 24 in Magic).**
+  Cause: each stacked finger's own implant stood 0.15 um from the next, as in the bias block
+  before its fix; and a via3 landing on a 0.34 um track kept only 0.07 um of metal 3 beside it.
+  Fix: one implant over each stack, and a 0.38 um metal-3 square at each via3 landing.
+- **The first track order coupled the two sides unequally** (extracted, per net): fp to vbn
+  19.7 fF against 4.7 for fn, and cmc to csbn 12.6 fF against none to csbp, so in phi1 cmc
+  sensed outn through 2 % more capacitance than outp. Cause: partners on adjacent tracks, each
+  with a different outer neighbour. Fix: each side's nets nested about tail (outn, fn, inp,
+  tail, inn, fp, outp), cmc between vcasn and vbn: every pair then reads within 1.5 %, and cmc
+  sees 4.4 fF to each output.
+- **With the nested tracks the gain bench's swing ops failed at tt** (gmin and source stepping
+  failed, one level's gain read -58.7 dB), in the OTA's configuration without the macro's
+  solver option. Cause: the configuration ran ngspice's default sparse solver. Fix: KLU, as
+  the macro's configuration sets it; every op then converges (two gmin-stepping warnings
+  remain at tt).
+- **The extracted OTA1's offset sigma read 0.816 mV against 0.607 on the schematic** (bench
+  ota1 at tt, 30 draws each, the extraction in a copy of the macro's configuration with the
+  OTA's key). The phi1 copy read 0.557 against 0.641 in the same runs, and the nominal offset
+  is below 1e-8 mV, so the drawing adds no offset of its own; the two copies differ by more
+  than the drawing does, the scatter of 30 draws. Left as drawn; the row holds (1 mV).
+
 ## CI time
 
 - **CI took 65 minutes on a clean clone, over the 55-minute budget** (`.ci/run`, commit 9bc7b80,
