@@ -43,7 +43,7 @@ measure-tests:
 # its output held in build/signoff-jormash.log; the drawn cells' own (kind analog: DRC, LVS,
 # extraction, one row each) and the schematic margins run beside it, one after another.
 # All run even if one fails; make fails at the end.
-LEAVES := trim_array tgate clkgen bias comparator margins
+LEAVES := trim_array tgate clkgen bias comparator ota margins
 signoff: rtl layout
 	@mkdir -p build; rm -f build/signoff-jormash.rc
 	status=0; \
