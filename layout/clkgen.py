@@ -128,23 +128,9 @@ for name, gate, (nd, ns, wn, ln), (pd, ps, wp, lp), lvt in COLUMNS:
     x = xl + 0.35
 X2 = x + 1.0
 
-# ---- tracks: each spans its net's lines; ports labelled at their left end
-for net, xs in lines.items():
-    y = track_y[net]
-    xa, xb = min(xs) - 0.165, max(xs) + 0.165
-    if xb - xa < 0.8:    # a net of one line: its track still needs the metal-3 minimum area
-        xa, xb = (xa + xb) / 2 - 0.4, (xa + xb) / 2 + 0.4
-    d.rect("m3", xa, y - 0.17, xb, y + 0.17)
-    if net in PORTS:
-        d.label("m3", net, min(xs), y)
-
-# ---- rails, taps and the n-well
-for y, imp, rail in ((YB, "psdm", "vssa"), (YT, "nsdm", "vdda")):
-    d.rect("tap", 0.0, y, X2, y + 0.4)
-    d.rect(imp, -0.125, y - 0.125, X2 + 0.125, y + 0.525)
-    d.contact_row(y + 0.2, 0.0, X2)
-    d.label("m1", rail, 0.4, y + 0.2)
-d.rect("nwell", -0.4, YW0, X2 + 0.4, YT + 0.6)
+# ---- tracks, ports labelled; rails, taps and the n-well
+d.tracks(track_y, lines, PORTS)
+d.rails(0.0, X2, ((YB, "psdm", "vssa"), (YT, "nsdm", "vdda")), (YW0, YT + 0.6))
 
 if __name__ == "__main__":
     gds = d.write()

@@ -109,6 +109,30 @@ class Drawing:
         self.contact_row(yb, x1, x2)
         return ya, y0 + sd + l / 2, yb
 
+    # ---- tracks and rails of the column-and-channel cells
+    def tracks(self, track_y, lines, labels):
+        """Metal-3 tracks, each spanning its net's metal-2 lines (lines: net -> their x), at
+        track_y[net]; the nets in labels labelled at their track's left end."""
+        for net, xs in lines.items():
+            y = track_y[net]
+            xa, xb = min(xs) - 0.165, max(xs) + 0.165
+            if xb - xa < 0.8:    # a net of one line: its track still needs the metal-3 minimum area
+                xa, xb = (xa + xb) / 2 - 0.4, (xa + xb) / 2 + 0.4
+            self.rect("m3", xa, y - 0.17, xb, y + 0.17)
+            if net in labels:
+                self.label("m3", net, min(xs), y)
+
+    def rails(self, x1, x2, rows, well):
+        """Tap rails from x1 to x2, rows of (y, implant, rail label or None), each contacted
+        along its length; the n-well over well = (y1, y2), 0.4 um beyond the rails' ends."""
+        for y, imp, rail in rows:
+            self.rect("tap", x1, y, x2, y + 0.4)
+            self.rect(imp, x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.525)
+            self.contact_row(y + 0.2, x1, x2)
+            if rail:
+                self.label("m1", rail, x1 + 0.4, y + 0.2)
+        self.rect("nwell", x1 - 0.4, well[0], x2 + 0.4, well[1])
+
     # ---- output
     def write(self):
         gds = ROOT / "build" / "gds" / f"{self.name}.gds"

@@ -207,26 +207,11 @@ for s in (-1, 1):
         d.rect("m4", xb - 0.25, yv - 0.25, xb + 0.25, track_y[bnet] + 0.25)
         via3_track(xb, bnet)
 
-# ---- tracks: each spans its net's lines; labelled at their left end
-for net, xs in lines.items():
-    y = track_y[net]
-    xa, xb = min(xs) - 0.165, max(xs) + 0.165
-    if xb - xa < 0.8:    # a net of one line: its track still needs the metal-3 minimum area
-        xa, xb = (xa + xb) / 2 - 0.4, (xa + xb) / 2 + 0.4
-    d.rect("m3", xa, y - 0.17, xb, y + 0.17)
-    if net in LABELS:
-        d.label("m3", net, min(xs), y)
-
-# ---- rails, taps and the n-well
+# ---- tracks, labelled; rails, taps and the n-well
 # The lower ntap strip keeps the stacked pfets' lowest fingers within the latch-up distance of
 # a tap; it reaches vdda through the well.
-for y, imp, rail in ((YB, "psdm", "vssa"), (YT, "nsdm", "vdda"), (YTB, "nsdm", None)):
-    d.rect("tap", X1, y, X2, y + 0.4)
-    d.rect(imp, X1 - 0.125, y - 0.125, X2 + 0.125, y + 0.525)
-    d.contact_row(y + 0.2, X1, X2)
-    if rail:
-        d.label("m1", rail, X1 + 0.4, y + 0.2)
-d.rect("nwell", X1 - 0.4, YW0, X2 + 0.4, YT + 0.6)
+d.tracks(track_y, lines, LABELS)
+d.rails(X1, X2, ((YB, "psdm", "vssa"), (YT, "nsdm", "vdda"), (YTB, "nsdm", None)), (YW0, YT + 0.6))
 
 if __name__ == "__main__":
     gds = d.write()
