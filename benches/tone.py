@@ -41,6 +41,7 @@ sys.path.insert(0, str(ROOT))
 
 from jormash_meas import MeasurementError, stream, tone  # noqa: E402
 from jormash_meas.blocks import root_link  # noqa: E402
+from jormash_meas.netlist import merged_netlist  # noqa: E402
 
 T = 390.625e-9
 RAMP_CYCLES = 6
@@ -52,10 +53,13 @@ SAMPLE_AT = 0.75         # the combiner's word is sampled at 0.75 T, inside phi2
 
 
 def environment():
+    """The sign-off tool's settings; the netlist with its parallel fingers merged (jormash_meas.netlist)."""
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
     except KeyError as error:
         sys.exit(f"tone: {error} is not set; the sign-off tool runs this bench")
+    env["netlist"] = merged_netlist(env["netlist"], env["dir"])
+    return env
 
 
 def deck(env, record, records, length, skip):

@@ -492,6 +492,25 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   ff_hot and ss_cold, both supply ends (decision at 1 mV 2.52 and 4.55 ns at 1.62 V).
 - **The clock lines' estimated loads stay** in jormash_mod: they stand for the 300 um from the
   clock generator to both stages, which the drawn cell does not hold.
+- **The OTA's key made a whole-circuit cycle 27 % dearer.** 61-cycle stage records at code 16,
+  tt, nominal, with the keys of the trim array, clkgen, bias and comparator, run side by side:
+  241.4 core-seconds with the OTA's key against 190.1 without. Cause: the drawn OTA is 100
+  transistor instances (two fingers a unit, dummies at the row ends) against the schematic's
+  44, each a device evaluation at every iteration. Fix: the command benches (macro, tone,
+  model) merge parallel fingers, the same four nets, model and instance parameters, into one
+  instance with ngspice's m = n and the kit's mult = n (`jormash_meas.netlist`, before each
+  run): the same currents and charges, the diffusion areas and perimeters summed, and one
+  mismatch draw of the fingers' whole area, which the kit scales by 1/sqrt(w*l*mult) as n
+  draws average. The same records then took 135.6 core-seconds with the OTA's key and 131.8
+  without, and read the same figures: a1u 0.498335 both, delta at code 16 -0.1487 against
+  -0.1486 % with the key, -0.0926 against -0.0929 % without. The extraction moves delta at
+  code 16 from -0.093 to -0.149 % (nominal); the trim takes it up. The deck benches (ota1,
+  ota2, settle, stage_blk, startup, ytiming) simulate the extraction as drawn.
+- **On the extraction the full-scale gain at ff, 1.62 V reads 60.14 dB** against 60.63 on the
+  schematic (ota1 and ota2 benches, ff_hot at 1.62 V, nominal). The cause was not isolated:
+  capacitance does not act on a DC gain, and the drawn fingers (22.5 and 24 um wide against
+  the schematic's 45 and 96 um units) fall in other width ranges of the kit's binned model. The
+  row holds by 0.14 dB; ss_cold at 125 C reads 60.67 dB, the other corners 64.9 dB or more.
 
 ## Bias block layout
 
