@@ -269,8 +269,8 @@ stages are drawn, the chopper and the decimation ratios) and have no fix yet.
      - The common-mode loop from two current injections and node voltages (agrees with a
        break in the sinks' gate wire within 0.7 deg); the margins moved to their own
        schematic configuration.
-     - Benches ``ota1``, ``ota2`` (rows on cm_pm_deg, CI); ``signoff/margins.toml`` (CI);
-       ``tests/test_ota_loop_meas.py``. The OTA is not drawn yet (pending: draw_ota).
+     - Benches ``ota1``, ``ota2`` (rows on cm_pm_deg, CI, on the drawn OTA's extraction);
+       ``signoff/margins.toml`` (CI); ``tests/test_ota_loop_meas.py``.
    * - R27
      - Stage two's capacitors need one unit before the stages are drawn.
      - medium
@@ -291,6 +291,9 @@ stages are drawn, the chopper and the decimation ratios) and have no fix yet.
      - medium
      - The bias start-up branch let the settling shrink (macro window from cycle 3, stage
        record after 3 cycles, tone discards 8); each layout key timed on a whole-circuit record
-       before it was added.
+       before it was added; the command benches merge parallel fingers into one instance (a
+       stage record 29 % cheaper with the OTA's key than the one before without it); the
+       comparator's rows read bench macro, which runs their deck once a run anyway; the drawn
+       cells' configurations and the tests run beside the macro's.
      - The README's core-minute table (CI); ``doc/design-notes.md`` (timings). Not met: CI took
        65 minutes on a clean clone of 9bc7b80 (pending: ci_time_55).

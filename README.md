@@ -9,8 +9,9 @@ non-overlapping clock) feed a digital combiner that cancels stage one's quantisa
 the cancellation holds after trim. Every analog block is hand-written SPICE on the kit's devices.
 The trim array (common-centroid with dummies), the clock generator, the bias block, the
 comparator, the transmission gate and the OTA are drawn, each by its own script in `layout/`;
-every whole-circuit bench simulates the extractions of the first four (the switch's and the
-OTA's keys are pending). A real-number SystemVerilog model (`model/`)
+every bench of the macro's configuration simulates the extractions of all but the switch (its
+key is pending), and the command benches simulate each extraction's parallel fingers as one
+instance (`jormash_meas/netlist.py`). A real-number SystemVerilog model (`model/`)
 takes its parameters from block simulations of the same corner and sample; each part is trimmed
 on the model and measured on its transistors. The logic (`rtl/`: combiner,
 sinc3 decimator by 64, trim code as static pins) goes through the kit's stock OpenROAD flow.
@@ -43,14 +44,14 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
   the model's pick, the whole circuit at the picked code under a DC input) over its five
   mismatch samples and the tone bench (five whole-circuit records side by side) at tt, about
   25 minutes on 8 cores.
-- The tests, as CI runs them: `make test`. It runs the measurement code's tests (pytest), draws
-  the trim array, the transmission gate, the clock generator, the bias block, the comparator and
-  the OTA (`make layout`), runs the whole sign-off of the eight configurations (each drawn leaf's
+- The tests, as CI runs them: `make test`. It draws the trim array, the transmission gate, the
+  clock generator, the bias block, the comparator and the OTA (`make layout`), then starts the
+  macro's configuration (`signoff/jormash.toml`, the longest) and, beside it, the measurement
+  code's tests (pytest) and the seven other configurations one after another (each drawn leaf's
   own, `signoff/trim_array.toml`, `signoff/tgate.toml`, `signoff/clkgen.toml`,
-  `signoff/bias.toml`, `signoff/comparator.toml` and `signoff/ota.toml`;
-  `signoff/margins.toml`, the OTA and bias saturation margins on
-  the schematic; then the macro's, `signoff/jormash.toml`), prints each bench's core-minutes and
-  cycles (`tools/ci_time.py`) and then the open items.
+  `signoff/bias.toml`, `signoff/comparator.toml` and `signoff/ota.toml`; `signoff/margins.toml`,
+  the OTA and bias saturation margins on the schematic). The held logs follow, then each bench's
+  core-minutes and cycles (`tools/ci_time.py`) and the open items.
 - Also: `make blocks` (each block's bench, `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim`
   (bench `macro` at three corners under 20 mismatch samples each, outside CI, about 750
   core-minutes; it writes `runs/trim.md`), `make logic`, `make flow` (the stock OpenROAD flow on
