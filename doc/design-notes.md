@@ -482,9 +482,26 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   core-seconds, and both together were stopped unfinished after about 300. At 16 cycles the
   ngspice runs took 31 s with neither, 114 s with both, 52 s with both but the switch's
   extracted coupling capacitors to en and enb left out, and more than 120 s with only its
-  3.5 aF en-enb capacitor left out. Cause: not found; the switch's gate coupling under the
-  drawn clock generator's edges carries most of it, and each extraction alone costs nothing. Fix for now: only clkgen's key is added; tgate stays drawn
-  and signed off on its own, its key pending (tgate_key).
+  3.5 aF en-enb capacitor left out. Cause: the simulator's KLU solver, which the macro
+  configuration names, factors each Newton iteration again on the pivot order of its last full
+  factorisation. With the switch's capacitors between its gate and its signal pins and the
+  clock generator's couplings to its phase lines both in the matrix, that order goes stale as
+  the step grows: Newton stops converging near 1-2 ns, the step is cut by eight and grows back,
+  in the quiet parts of the cycle as well as at the edges. Stage record at code 16, tt, nominal,
+  21 cycles (extracted switch, clock generator, bias block, comparator and array): 850,826
+  iterations, 21.6 an attempted step, 957 core-seconds, against 51,762, 3.7 a step and 53 with
+  the switch's schematic. Not the capacitors' size (all of the switch's at a tenth: 111,505
+  iterations against 114,868 over the first 7 cycles), nor the trapezoidal rule (Gear 140,100),
+  nor a tolerance (reltol 1e-3 89,677; abstol 1e-10 93,661). The switches on phi1d and phi2d
+  carry it (90,212; those on phi1, phi2 or the DAC bits 12,824 and 12,751), and so do the clock
+  generator's couplings to its phase lines (12,767 with those alone left out). The sparse
+  solver, whose pivots are chosen on the diagonal by Markowitz count, runs the same netlist in
+  12,576 iterations against 12,761 with the switch's schematic. Fix: the sparse solver with the
+  switch's key; the 21-cycle record then takes 50,363 iterations and 66 core-seconds against 53
+  without it (run side by side): the sparse factor and solve and the switch's 540 capacitors
+  cost a quarter more, not fifteen times. Delta -0.0728 % and a1u 0.498588 against -0.0905 %
+  and 0.498531 without the key (the sparse solver alone: -0.0935 %, 0.498522). The key and the
+  solver wait for a whole-circuit timing (tgate_key).
 - **The bias block's and the comparator's keys cost nothing measurable.** 61-cycle stage
   records at tt, nominal, with the new bias and comparator: clkgen's key alone 173.5
   core-seconds, with the bias block's 168.3, with the bias block's and the comparator's 168.4.
