@@ -482,26 +482,38 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   core-seconds, and both together were stopped unfinished after about 300. At 16 cycles the
   ngspice runs took 31 s with neither, 114 s with both, 52 s with both but the switch's
   extracted coupling capacitors to en and enb left out, and more than 120 s with only its
-  3.5 aF en-enb capacitor left out. Cause: the simulator's KLU solver, which the macro
-  configuration names, factors each Newton iteration again on the pivot order of its last full
-  factorisation. With the switch's capacitors between its gate and its signal pins and the
-  clock generator's couplings to its phase lines both in the matrix, that order goes stale as
-  the step grows: Newton stops converging near 1-2 ns, the step is cut by eight and grows back,
-  in the quiet parts of the cycle as well as at the edges. Stage record at code 16, tt, nominal,
-  21 cycles (extracted switch, clock generator, bias block, comparator and array): 850,826
-  iterations, 21.6 an attempted step, 957 core-seconds, against 51,762, 3.7 a step and 53 with
-  the switch's schematic. Not the capacitors' size (all of the switch's at a tenth: 111,505
-  iterations against 114,868 over the first 7 cycles), nor the trapezoidal rule (Gear 140,100),
-  nor a tolerance (reltol 1e-3 89,677; abstol 1e-10 93,661). The switches on phi1d and phi2d
-  carry it (90,212; those on phi1, phi2 or the DAC bits 12,824 and 12,751), and so do the clock
+  3.5 aF en-enb capacitor left out. Cause: the KLU solver's pivot order. ngspice picks KLU's
+  pivots at the first step of the transient, where every node is still at 0 V under the supply
+  ramp, and refactors every later Newton iteration on that order; a new order comes only with
+  a pivot of exactly zero. With the switch's capacitors between its gate and its signal pins
+  and the clock generator's couplings to its phase lines both in the matrix, the order that
+  the default relative threshold (pivrel 1e-3) accepts there no longer solves the matrix
+  accurately once the supply is up: Newton stops converging near 1-2 ns, the step is cut by
+  eight and grows back, in the quiet parts of the cycle as well as at the edges. Stage record at code 16, tt, nominal, 21 cycles (extracted
+  switch, clock generator, bias block, comparator and array): 850,826 iterations, 21.6 an
+  attempted step, 957 core-seconds, against 51,762, 3.7 a step and 53 with the switch's
+  schematic. Not the capacitors' size (all of the switch's at a tenth: 111,505 iterations
+  against 114,868 over the first 7 cycles), nor the trapezoidal rule (Gear 140,100), nor a
+  tolerance (reltol 1e-3 89,677; abstol 1e-10 93,661). The switches on phi1d and phi2d carry it
+  (90,212; those on phi1, phi2 or the DAC bits 12,824 and 12,751), and so do the clock
   generator's couplings to its phase lines (12,767 with those alone left out). The sparse
-  solver, whose pivots are chosen on the diagonal by Markowitz count, runs the same netlist in
-  12,576 iterations against 12,761 with the switch's schematic. Fix: the sparse solver with the
-  switch's key; the 21-cycle record then takes 50,363 iterations and 66 core-seconds against 53
-  without it (run side by side): the sparse factor and solve and the switch's 540 capacitors
-  cost a quarter more, not fifteen times. Delta -0.0728 % and a1u 0.498588 against -0.0905 %
-  and 0.498531 without the key (the sparse solver alone: -0.0935 %, 0.498522). The key and the
-  solver wait for a whole-circuit timing (tgate_key).
+  solver runs the same 7 cycles in 12,576 iterations, and so does KLU with pivrel 0.01, 0.1 or
+  1. Fix: `.option pivrel=0.1` with the switch's key (the configuration's solver options
+  "klu pivrel=0.1"), no cost in factor time. 21-cycle records, extracted switch with pivrel
+  0.1 against its schematic with the default (core-seconds move by up to a sixth with the
+  machine's load, iterations do not):
+
+  | corner  | core-seconds | iterations      | delta %           | a1u                 |
+  |---------|--------------|-----------------|-------------------|---------------------|
+  | tt      | 65 / 53-58   | 50,384 / 51,762 | -0.0728 / -0.0905 | 0.498588 / 0.498531 |
+  | ss_cold | 76 / 64      | 51,471 / 51,493 | 1.8462 / 1.8425   | 0.498794 / 0.498716 |
+  | ff_hot  | 53 / 91      | 50,221 / 57,855 | -1.8502 / -1.8618 | 0.498848 / 0.498791 |
+
+  The rest of the extra time is the switch's 540 capacitors in the matrix load. The same
+  threshold helps without the key: at ff_hot the schematic switch's record took 50,477
+  iterations instead of 57,855 and stage one's fit residual fell from 0.0102 to 0.0050 mV
+  (delta -1.8608 %); at tt delta moved from -0.0905 to -0.0914 %. The key and the option wait
+  for a whole-circuit timing (tgate_key).
 - **The bias block's and the comparator's keys cost nothing measurable.** 61-cycle stage
   records at tt, nominal, with the new bias and comparator: clkgen's key alone 173.5
   core-seconds, with the bias block's 168.3, with the bias block's and the comparator's 168.4.
