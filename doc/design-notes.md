@@ -509,7 +509,9 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   | ss_cold | 76 / 64      | 51,471 / 51,493 | 1.8462 / 1.8425   | 0.498794 / 0.498716 |
   | ff_hot  | 53 / 91      | 50,221 / 57,855 | -1.8502 / -1.8618 | 0.498848 / 0.498791 |
 
-  The rest of the extra time is the switch's 540 capacitors in the matrix load. The same
+  A 61-cycle record at tt, run side by side: 192 core-seconds against 190 (157,919 iterations
+  against 162,664), delta -0.0761 % against -0.0929 %, a1u 0.498610 against 0.498546. The rest
+  of the extra time in the shorter records is the switch's 540 capacitors in the matrix load. The same
   threshold helps without the key: at ff_hot the schematic switch's record took 50,477
   iterations instead of 57,855 and stage one's fit residual fell from 0.0102 to 0.0050 mV
   (delta -1.8608 %); at tt delta moved from -0.0905 to -0.0914 %. The key and the option wait
