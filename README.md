@@ -9,9 +9,9 @@ non-overlapping clock) feed a digital combiner that cancels stage one's quantisa
 the cancellation holds after trim. Every analog block is hand-written SPICE on the kit's devices.
 The trim array (common-centroid with dummies), the clock generator, the bias block, the
 comparator, the transmission gate and the OTA are drawn, each by its own script in `layout/`;
-every bench of the macro's configuration simulates the extractions of all but the switch (its
-key is pending), and the command benches simulate each extraction's parallel fingers as one
-instance (`jormash_meas/netlist.py`). A real-number SystemVerilog model (`model/`)
+every bench of the macro's configuration simulates all six extractions (the switch's with
+KLU's pivrel at 0.1, `doc/design-notes.md`), and the command benches simulate each
+extraction's parallel fingers as one instance (`jormash_meas/netlist.py`). A real-number SystemVerilog model (`model/`)
 takes its parameters from block simulations of the same corner and sample; each part is trimmed
 on the model and measured on its transistors. The logic (`rtl/`: combiner,
 sinc3 decimator by 64, trim code as static pins) goes through the kit's stock OpenROAD flow.

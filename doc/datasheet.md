@@ -302,8 +302,10 @@ margin and 127.7 MHz of GBW against 68.72 dB, 68.98 deg and 141.5 MHz on the sch
   noise as kf1/f fitted from 100 Hz to 2 kHz; its 0.1-10 Hz figure is an extrapolation.
 - CI took 65 minutes on a clean clone, over the 55 minutes that leave room for a slower machine
   (pending: ci_time_55).
-- The drawn OTA's and the drawn switch's extractions are not in the whole-circuit benches
-  (pending: ota_key, tgate_key).
+- The command benches (macro, tone, model) simulate each extraction's parallel fingers as one
+  instance with m = n and the kit's mult = n: the same currents and charges, and one mismatch
+  draw over the fingers' whole area in place of n draws; the deck benches simulate the fingers
+  as extracted.
 - The transistor SNDR comes from five records of 512 cycles; its estimator scatters by -2.65 /
   +2.4 dB (5-95 %) on the model's streams of that length, not the +-2 dB that the architecture
   names (pending: tone_scatter_2db).
@@ -312,9 +314,9 @@ margin and 127.7 MHz of GBW against 68.72 dB, 68.98 deg and 141.5 MHz on the sch
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.
-- The macro's benches simulate the extractions of the trim array, the clock generator, the bias
-  block and the comparator; the transmission gate is drawn and signed off alone (its key is
-  pending: tgate_key). The OTAs are schematic, and the levels above the leaves keep their
+- The macro's benches simulate the extractions of every drawn leaf: the trim array (with its
+  switches), the transmission gate, the clock generator, the bias block, the comparator and the
+  OTA. The levels above the leaves (stage1, stage2, jormash_mod) are not drawn and keep their
   estimated wire loads, which stand for the wiring between the blocks.
 
 ## 10. Runs
