@@ -39,7 +39,7 @@ from jormash_meas.model import Model  # noqa: E402
 
 SEED_STIMULUS = 1729     # the stage run's input pattern (the macro bench's); mismatch comes from the tool's seed
 SEED_NOISE = 1729        # the model's thermal noise: this plus the tool's seed
-STAGE_CYCLES = 10        # measured cycles at mid code: 10 steps for stage two's five coefficients, as the held records
+STAGE_CYCLES = 20        # measured cycles at mid code: at 10 the record did not excite all five of stage two's coefficients
 LENGTH, BIN = 2**14, 31  # the model's record and its tone's bin
 
 

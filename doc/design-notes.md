@@ -592,6 +592,19 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   about 25 points each. Taking the combiner's output bridges out changed nothing (19289 against
   19318 points). The cycle's cost is the circuit's at the tolerances shown to converge
   (trtol 1, reltol 1e-3), so the work is cut in counts, not in steps.
+- **A clean clone of e6fae22 failed two sign-off items** (`.ci/run`, make test exit 2; every
+  other row of the macro's configuration met, every leaf's configuration SIGNOFF PASS). (1) Bench
+  model stopped with "the record does not excite every coefficient": its mid-code record had been
+  cut from 20 to 10 cycles with the held records, but stage two's five coefficients need more
+  steps than the held records' fit of the gain alone; model_sndr_mid then had no value, and the
+  stage-two wiring fault aimed at it could catch nothing. Fix: the mid-code record back at 20
+  cycles (71.64 dB at tt, nominal, 2.6 minutes of one core). (2) The planted OTA fault (the NMOS
+  cascodes' gates on vbn) no longer failed ota1_gain: it patched the schematic, but since the
+  OTA's layout key the ota1 bench simulates the extraction of the drawing, which the patch never
+  reached. Fix: the fault slips the drawing as well (the cascodes' gate lines on the vbn track,
+  the vcasn track a stub with its port label) and its build redraws the cells; on such a copy
+  the OTA's LVS matched and ota1 at tt withheld its gain (common mode 59.2 mV off vcm,
+  gain 52.8 dB).
 - **CI time, first attempt** (not yet measured on a clean clone when written): the drawn
   cells' configurations and the measurement code's tests run beside the macro's configuration
   (about 3.3 minutes of one core that ran first); bench comparator_offset is gone from the
