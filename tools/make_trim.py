@@ -72,9 +72,10 @@ def table(corners, results, samples, statuses):
         f"{', '.join(corners)}, {samples} mismatch samples each (the sign-off tool's fixed seeds), "
         "outside CI.",
         "",
-        "Sources: codes' delta, the gain errors and the DC error from the transistors (schematic",
-        "netlists of the blocks with the trim array's extraction); pick, SNDR and low-band figures",
-        "from the model with those parameters (thermal noise in SNDR is a .noise estimate). A miss:",
+        "Sources: codes' delta, the gain errors and the DC error from the transistors (the",
+        "extractions of every drawn leaf, their parallel fingers merged, in the schematic netlists",
+        "of the levels above them); pick, SNDR and low-band figures from the model with those",
+        "parameters (thermal noise in SNDR is a .noise estimate). A miss:",
         "the pick more than one code from least |delta|. 'superposed' is delta at the pick from the",
         "bits' own segments of the stage record; 'whole circuit' is fitted from stage two's steps in",
         "the whole-circuit run at the pick under the DC input.",
