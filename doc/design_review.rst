@@ -295,5 +295,5 @@ stages are drawn, the chopper and the decimation ratios) and have no fix yet.
        stage record 29 % cheaper with the OTA's key than the one before without it); the
        comparator's rows read bench macro, which runs their deck once a run anyway; the drawn
        cells' configurations and the tests run beside the macro's.
-     - The README's core-minute table (CI); ``doc/design-notes.md`` (timings). Not met: CI took
-       65 minutes on a clean clone of 9bc7b80 (pending: ci_time_55).
+     - The README's core-minute table (CI); ``doc/design-notes.md`` (timings): CI took 47
+       minutes on a clean clone of 238b59f (351 core-minutes of benches), within 55.

@@ -156,7 +156,7 @@ def plot_codes(records, params, deltas, pick_printed, out, run, found):
     for code in range(trimsearch.CODES):
         agree(found, f"search_c{code:02d}_db", excess[code], 0.0015, run)
     codes = np.arange(trimsearch.CODES)
-    fig = figure("Trim codes at tt: delta from block simulations (schematic, array extracted), noise from the model")
+    fig = figure("Trim codes at tt: delta from block simulations (drawn leaves extracted), noise from the model")
     top = fig.add_subplot(211)
     top.plot(codes, 100 * np.asarray(deltas), "o-", ms=3, color="C0")
     top.axhline(0, color="0.5", lw=0.6)
@@ -276,7 +276,7 @@ def plot_settle(run, work, out):
     ns = (t - tp2r) * 1e9
     keep = (ns >= WAVE_WINDOW_NS[0]) & (ns <= WAVE_WINDOW_NS[1])
     band = 1e-3 * abs(step_v)
-    fig = figure("Stage two's largest step (schematic with extracted trim array; ss_cold, code 16)")
+    fig = figure("Stage two's largest step (drawn leaves extracted; ss_cold, code 16)")
     ax = fig.add_subplot(211)
     ax.plot(ns[keep], v2[keep], color="C0", lw=1, label="v2 = v2p - v2n")
     ax.axvline(0, color="0.5", lw=0.6)
@@ -297,7 +297,7 @@ def plot_settle(run, work, out):
     zoom.legend(loc="upper right", fontsize=8)
     fig.tight_layout()
     save(fig, out / "settle_step.png")
-    print(f"  settle_step: settle_ns = {settle_ns:.2f}, step_v = {step_v:.4f} (schematic, trim array extracted, "
+    print(f"  settle_step: settle_ns = {settle_ns:.2f}, step_v = {step_v:.4f} (transistors, drawn leaves extracted, "
           f"ss_cold; {run}, copy with wrdata run in {work})")
     return settle_ns
 

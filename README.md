@@ -43,7 +43,7 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
 - The main job, the trimmed macro at typical: `make macro` runs bench `macro` (stage record,
   the model's pick, the whole circuit at the picked code under a DC input) over its five
   mismatch samples and the tone bench (five whole-circuit records side by side) at tt, about
-  25 minutes on 8 cores.
+  20 minutes on 8 cores (CI's tt runs: 16 and 19 minutes).
 - The tests, as CI runs them: `make test`. It draws the trim array, the transmission gate, the
   clock generator, the bias block, the comparator and the OTA (`make layout`), then starts the
   macro's configuration (`signoff/jormash.toml`, the longest) and, beside it, the measurement
@@ -72,36 +72,39 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
 ## Results
 
 Every locked row and the project's main own rows, from CI: `.ci/run` on a clean clone of
-commit 9bc7b80 (all seven configurations SIGNOFF PASS, 50 of 50 items of the macro's, faults 3
-of 3, 65 minutes). The worst figure is over every corner and mismatch sample that the row names.
-Sources: **T** transistors (schematic netlists with the extractions of the trim array, the
-clock generator, the bias block and the comparator wherever the bench holds them), **S**
-schematic, **E** extracted, **M** model (noise a .noise estimate), **R** routed.
+commit 238b59f (all eight configurations SIGNOFF PASS, 50 of 50 items of the macro's, faults 3
+of 3, 47 minutes). The worst figure is over every corner and mismatch sample that the row names.
+Sources: **T** transistors (the extractions of every drawn leaf, their parallel fingers merged
+in the command benches, in the schematic netlists of stage1, stage2 and jormash_mod), **E** the
+extraction of the block the bench holds (the OTA's in benches ota1 and ota2, the leaf alone in
+its own configuration), **S** schematic, **M** model (noise a .noise estimate), **R** routed.
+The sign-off tool reports a command bench's rows as "met on the schematic", since it does not
+see the netlists that the command reads; benches macro, model and tone read the extractions.
 
 | row | worst figure (where) | limit | margin | source |
 |---|---|---|---|---|
-| gain_error_trimmed | +0.211 % (ff_hot s1); 15 runs -0.155 to +0.211 % | within +-1 % | 0.79 % | T, bench macro |
-| gain_error_held_cold, _hot (own) | -0.135 / -0.139 % (tt s3), the 27 C pick held at -40 / 125 C | within +-1 % | 0.86 % | T, bench macro |
-| dc_accuracy | +0.00151 FS (ff_hot s2); 15 runs -0.00093 to +0.00151 FS | within +-0.005 FS | 0.0035 FS | T, bench macro |
-| model_agreement | +0.000244 FS (ss_cold s5) | within +-0.005 FS | 0.0048 FS | M and T, bench macro |
-| analog_power | 0.402 mW (tt s3) | <= 1.2 mW | 0.80 mW | T, bench macro |
-| model_sndr (stretch 68 dB) | 71.74 dB (tt s1) | >= 62 dB | 9.7 dB | M, bench macro |
-| model_low_band_noise | -1.29 dB (ss_cold s5); +1.15 at ff_hot s1 | within +-6 dB | 4.7 dB | M, bench macro |
-| model_low_band_noise_white (own) | +2.47 dB (ss_cold s1) | within +-6 dB | 3.5 dB | M, bench macro |
-| gain_error_untrimmed (stretch) | -0.139 % (tt s3) | within +-2 % | 1.9 % | T, bench macro |
-| transistor_sndr | 70.48 dB (tt, 5 x 512 cycles pooled) | >= 62 dB | 8.5 dB | T, bench tone |
-| startup | 5.87 mV (ff_hot) | <= 50 mV | 44.1 mV | T, bench startup |
-| stage2_settling | 75.4 ns (ss_cold) | <= 150 ns | 74.6 ns | T, bench settle |
-| ota1_gain, ota2_gain | 66.67 dB (ss_cold) | >= 60 dB | 6.7 dB | S, benches ota1, ota2 |
-| ota1/2_gain_fs (own, +-0.815 V) | 60.63 dB (ff, 1.62 V, 125 C) | >= 60 dB | 0.63 dB | S, benches ota1, ota2 |
-| ota1/2_phase_margin | 68.40 deg (ota1, ff_hot) | >= 60 deg | 8.4 deg | S |
-| ota1/2_cm_phase_margin | 70.71 deg (ota2, tt) | >= 45 deg | 25.7 deg | S |
+| gain_error_trimmed | -0.282 % (ss_cold s1); 15 runs -0.282 to +0.222 % | within +-1 % | 0.72 % | T, bench macro |
+| gain_error_held_cold, _hot (own) | -0.245 / -0.217 % (tt s1), the 27 C pick held at -40 / 125 C | within +-1 % | 0.76 % | T, bench macro |
+| dc_accuracy | +0.00127 FS (ff_hot s4); 15 runs -0.00117 to +0.00127 FS | within +-0.005 FS | 0.0037 FS | T, bench macro |
+| model_agreement | +0.000366 FS (ss_cold s5) | within +-0.005 FS | 0.0046 FS | M and T, bench macro |
+| analog_power | 0.422 mW (tt s3) | <= 1.2 mW | 0.78 mW | T, bench macro |
+| model_sndr (stretch 68 dB) | 71.86 dB (ff_hot s2) | >= 62 dB | 9.9 dB | M, bench macro |
+| model_low_band_noise | +2.16 dB (ss_cold s1); -1.08 at tt s3 | within +-6 dB | 3.8 dB | M, bench macro |
+| model_low_band_noise_white (own) | +2.64 dB (ss_cold s5) | within +-6 dB | 3.4 dB | M, bench macro |
+| gain_error_untrimmed (stretch) | -0.239 % (tt s1) | within +-2 % | 1.8 % | T, bench macro |
+| transistor_sndr | 73.37 dB (tt, 5 x 512 cycles pooled) | >= 62 dB | 11.4 dB | T, bench tone |
+| startup | 4.36 mV (ff_hot) | <= 50 mV | 45.6 mV | T, bench startup |
+| stage2_settling | 75.34 ns (ss_cold) | <= 150 ns | 74.7 ns | T, bench settle |
+| ota1_gain, ota2_gain | 66.08 dB (ss_cold) | >= 60 dB | 6.1 dB | E, benches ota1, ota2 |
+| ota1/2_gain_fs (own, +-0.815 V) | 60.14 dB (ff, 1.62 V, 125 C) | >= 60 dB | 0.14 dB | E, benches ota1, ota2 |
+| ota1/2_phase_margin | 66.86 deg (ota1, ff_hot) | >= 60 deg | 6.9 deg | E |
+| ota1/2_cm_phase_margin | 72.75 deg (ota2, tt) | >= 45 deg | 27.7 deg | E |
 | ota_sat_margin (own) | 75.6 mV (ss_cold) | >= 50 mV | 25.6 mV | S, bench margins (signoff/margins.toml) |
-| ota1_offset_sigma (own) | 0.607 mV (tt, 30 draws) | <= 1 mV | 0.39 mV | S, bench ota1 |
-| comparator_offset (own) | -5.27 mV (ff_hot s4) | within +-15 mV | 9.7 mV | T, bench comparator_offset |
-| comparator_hysteresis (own) | +0.059 mV (ss_cold s1) | within +-5 mV | 4.9 mV | T, bench comparator_offset |
-| comparator_decision (own) | 4.77 ns at 1 mV (ss_cold s1) | <= 20 ns | 15.2 ns | T, bench comparator_offset |
-| y_setup, y_hold (own) | 167.3 ns (ss_cold, 125 C), 206.9 ns (ff_hot, -40 C) | >= 25 ns | 142 ns | T, bench ytiming |
+| ota1_offset_sigma (own) | 0.816 mV (tt, 30 draws) | <= 1 mV | 0.18 mV | E, bench ota1 |
+| comparator_offset (own) | +6.33 mV (ss_cold s4) | within +-15 mV | 8.7 mV | T, bench macro (the comparator's deck) |
+| comparator_hysteresis (own) | +0.029 mV (tt s1) | within +-5 mV | 4.97 mV | T, bench macro |
+| comparator_decision (own) | 4.57 ns at 1 mV (ss_cold s2) | <= 20 ns | 15.4 ns | T, bench macro |
+| y_setup, y_hold (own) | 166.8 ns (ss_cold, 125 C), 207.1 ns (ff_hot, -40 C) | >= 25 ns | 142 ns | T, bench ytiming |
 | logic_bench, logic_reset | 0 failures, 0 unknown bits | 0 | - | RTL in Icarus |
 | flow rows | 0 violations; setup / hold +19.92 / +0.825 ns slow, +19.97 / +0.193 ns fast | 0; >= 0 | 0.19 ns | R, flow/run.sh |
 | array_range (trim_array) | 7.79 % (ff_hot) | >= 6 % | 1.8 % | E, bench array |
@@ -109,34 +112,39 @@ schematic, **E** extracted, **M** model (noise a .noise estimate), **R** routed.
 | clkgen_gap (clkgen) | 7.71 ns (tt) | >= 4 ns | 3.7 ns | E, bench clock |
 | bias_supply (bias) | 51.67 uA (ff_hot) | <= 60 uA | 8.3 uA | E, bench bias |
 | comparator_decide (comparator) | 4.74 ns (ss_cold) | <= 20 ns | 15.3 ns | E, bench decide |
+| ota_gain (ota) | 65.54 dB (ss_cold) | >= 60 dB | 5.5 dB | E, bench ota |
 
 Beside the rows, bench macro prints the input-referred noise as .noise estimates (M): from
-100 Hz to 2 kHz, 5.22-5.33 uV rms of OTA1's fitted flicker beside 8.17-8.19 uV of white noise at
-tt (5.15-5.29 and 7.08-7.11 at ss_cold, 5.58-5.67 and 9.61-9.63 at ff_hot); from 0.1 to 10 Hz,
-6.48-6.61 uV of flicker, extrapolated from the fit, beside 0.59 uV of white at tt.
+100 Hz to 2 kHz, 5.43-5.59 uV rms of OTA1's fitted flicker beside 8.12-8.14 uV of white noise at
+tt (5.39-5.57 and 7.06-7.08 at ss_cold, 5.77-5.90 and 9.51-9.53 at ff_hot); from 0.1 to 10 Hz,
+6.73-6.92 uV of flicker, extrapolated from the fit, beside 0.59 uV of white at tt.
 
-The picked code was the least-abs(delta) code in all 15 macro runs. Bench macro at the five
-crossings, nominal, and every block bench there are in `crossings/README.md`, run on the circuit
-before this revision's comparator, bias start-up and drawn leaves, and not run again.
+The picked code was the least-abs(delta) code in all 15 macro runs. Untrimmed, the inter-stage
+gain error at mid code read -0.24 to -0.10 % at tt, +1.67 to +1.81 % at ss_cold and -1.98 to
+-1.84 % at ff_hot (bench macro, the same runs). Bench macro at the five crossings, nominal, and
+every block bench there are in `crossings/README.md`, run on the circuit before the comparator,
+the bias start-up and the drawn leaves of this revision, and not run again.
 
 CI's time on this 8-core machine, from the CI log (`tools/ci_time.py`):
 
 | bench | runs | core-minutes | longest run | cycles |
 |---|---|---|---|---|
-| macro | 15 | 290 | 24.4 min | 5080 |
-| tone | 1 (5 records) | 125 | 26 min wall | 2635 |
-| comparator_offset | 10 | 13 | 1.5 min | - |
-| all others (macro configuration) | 64 | 29 | 2.8 min | - |
-| drawn leaves' and margins configurations | 20 | 4 | 0.8 min | - |
-| make test | | 458 | | 3882 s |
+| macro | 15 | 222 | 16.3 min | 4980 |
+| tone | 1 (5 records) | 91 | 19 min wall | 2635 |
+| all others (macro configuration) | 64 | 33 | 3.3 min | - |
+| drawn leaves' and margins configurations | 23 | 5 | 0.9 min | - |
+| make test (benches) | | 351 | | 2818 s |
 
-The 15 macro runs and the tone's five records set the time: `.ci/run` on a clean clone of
-9bc7b80 took 65 minutes, over the 55 minutes that CI's 120-minute limit leaves for a machine 2.8
-times slower (pending: ci_time_55). The held-temperature records add 5.7 core-minutes to each
-tt macro run, and every whole-circuit cycle ran about 28 % slower than in the run before while
-the tone's records and the macro's runs shared the cores.
+`.ci/run` on a clean clone of 238b59f took 47 minutes (make test 2818 s), within the 55 minutes
+that CI's 120-minute limit leaves for a machine 2.8 times slower. Against the run of 9bc7b80
+(65 minutes, 458 core-minutes), bench macro runs the comparator's deck once in place of bench
+comparator_offset, holds the trim code over 10 cycles at -40 and 125 C in place of 20, and,
+with the tone, merges the extractions' parallel fingers; the drawn cells' configurations and the
+tests run beside the macro's configuration.
 
 ## Open items
 
 `signoff/pending` lists what stays open, and CI prints it: the tone estimator's scatter against
-+-2 dB, `make trim` not run on the final circuit, and the parts of the drawn macro not built yet.
++-2 dB and `make trim` on the final circuit. The steps after the specification that are not
+built yet (stage two's capacitor unit, the chopper and the decimation ratios, the drawn stages
+and assembly) are in `doc/design_review.rst` (R27-R29).

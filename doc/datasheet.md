@@ -14,8 +14,8 @@ section 5.
 Every figure names its source: **model** (the real-number SystemVerilog model with parameters
 from block simulations of the same corner and mismatch sample), **schematic** (ngspice on the
 hand-written transistor netlists with junction areas and estimated wire loads), **extracted**
-(the drawn leaves' extractions, trim array, clock generator, bias block and comparator, inside
-the schematic of the rest) or **routed** (the logic after the stock OpenROAD flow). Noise in the
+(the drawn leaves' extractions, trim array, transmission gate, clock generator, bias block,
+comparator and OTA, inside the schematic of the levels above them) or **routed** (the logic after the stock OpenROAD flow). Noise in the
 model is a `.noise` estimate of each integrator in its integrating phase plus the sampling kT/C,
 with OTA1's flicker noise as a kf1/f term fitted to the same run, because ngspice has no
 periodic noise analysis and its devices are silent in transient. Every figure also names its
@@ -77,9 +77,9 @@ route), at every corner and at -40 and 125 C.
 
 | figure | value | limit (own) | source, run |
 |---|---|---|---|
-| y1, y2 change after clk rises | 9.46 to 22.58 ns | - | schematic, Y1 |
-| change to the capturing edge (setup window) | >= 172.74 ns (ss_cold, 125 C) | >= 25 ns | schematic, Y1 |
-| capturing edge to the next change (hold window) | >= 204.77 ns (ff_hot, -40 C) | >= 25 ns | schematic, Y1 |
+| y1, y2 change after clk rises | 11.82 to 28.53 ns | - | extracted, CI |
+| change to the capturing edge (setup window) | >= 166.78 ns (ss_cold, 125 C) | >= 25 ns | extracted, CI |
+| capturing edge to the next change (hold window) | >= 207.13 ns (ff_hot, -40 C) | >= 25 ns | extracted, CI |
 
 The 25 ns margin covers a clk duty cycle of 45-55 % (19.5 ns) and the logic's clock tree and
 registers (under 5 ns). The flow's constraints take the same figures as input delays, referred
@@ -93,7 +93,8 @@ wrap modulo 2^21 by design.
 The trim code is chosen once per part. Bench `macro` runs the procedure at each corner and
 mismatch sample, and `make trim` runs it over 20 samples a corner.
 
-1. A stage record of the macro's transistors (stage one driving stage two, the extracted array)
+1. A stage record of the macro's transistors (stage one driving stage two, every drawn leaf
+   extracted)
    steps the trim code through 0, 1, 2, 4, 8 and 16 under a seeded input. Least squares on the
    integrators' charge steps gives stage one's coefs (a1u, a1y, eps1, offset) and stage
    two's (alpha for each code, beta, gamma, eps2). delta(code) = alpha(code)*a1y/gamma - 1 for
@@ -120,31 +121,31 @@ others are the locked specification's.
 
 | row | condition | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| gain_error_trimmed | gain error at the model's pick, fitted on the whole circuit, 5 samples | -0.155 to -0.112 % | -0.152 to -0.090 % | +0.152 to +0.211 % | within +-1 % | extracted |
-| gain_error_held_cold, _hot (own) | the 27 C pick held at -40 C / 125 C, stage records of 20 cycles, 5 samples | -0.135 to -0.073 % / -0.139 to -0.082 % | - | - | within +-1 % | extracted |
-| gain_error_untrimmed (stretch) | delta at mid code 16, 5 samples | -0.139 to -0.083 % | - | - | within +-2 % | extracted |
-| dc_accuracy | u = 0.3, 256 cycles, 128x128 triangular window, minus u, 5 samples | -0.00068 to +0.00115 FS | -0.00093 to +0.00090 FS | -0.00056 to +0.00151 FS | within +-0.005 FS | extracted |
-| model_agreement | model minus transistors on that windowed mean, 5 samples | -0.000122 to +0.000122 FS | 0 to +0.000244 FS | 0 to +0.000244 FS | within +-0.005 FS | model and extracted |
-| analog_power | mean supply power while converting, 5 samples | 0.390 to 0.402 mW | - | - | <= 1.2 mW | extracted |
-| model_sndr (stretch 68 dB) | -6 dBFS at bin 127 of 2^16, after trim, 5 samples | 71.74 to 73.19 dB | 72.28 to 73.08 dB | 71.90 to 72.37 dB | >= 62 dB | model |
-| model_low_band_noise | leak-free pair under the -6 dBFS tone, 5 samples | -0.46 to +0.88 dB | -1.29 to +0.41 dB | -0.65 to +1.15 dB | within +-6 dB | model |
-| model_low_band_noise_white (own) | the same pair under the white stimulus, 5 samples | -0.41 to +1.85 dB | +0.20 to +2.47 dB | -1.10 to +1.72 dB | within +-6 dB | model |
-| model_sndr_mid (own) | model at mid code, bin 31 of 2^14 | 72.98 dB | - | - | >= 62 dB | model |
-| transistor_sndr | whole circuit, -6 dBFS at 5 kHz, 5 x 512 cycles pooled, mid code | 70.48 dB | - | - | >= 62 dB | extracted |
-| startup | output common mode from vcm 25 cycles after the supply ramp | 4.75 mV | 4.03 mV | 5.87 mV | <= 50 mV | extracted |
-| stage2_settling | stage two's largest step to 0.1 %, a held +10 mV before it | - | 75.4 ns | - | <= 150 ns | extracted |
-| ota1_gain, ota2_gain | smallest loaded DC gain over 0 to +-0.65 V | 69.1 dB | 66.7 dB | 69.6 dB | >= 60 dB | schematic |
-| ota1/2_gain_fs (own) | the same at +-0.815 V, full scale and three sigma of the comparator's offset | 68.3 dB | 65.5 dB | 67.1 dB | >= 60 dB | schematic |
-| (own, crossings) | gain at +-0.815 V, ff and ss at 1.62 V, 125 C | - | 61.06 dB | 60.63 dB | >= 60 dB | schematic |
-| ota1/2_phase_margin | smaller of phi1 and phi2 | 68.75 / 70.34 deg | 68.72 / 68.65 deg | 68.40 / 69.78 deg | >= 60 deg | schematic |
-| ota1/2_cm_phase_margin | common-mode loop from node voltages, smaller phase | 80.6 / 70.7 deg | 81.2 / 72.1 deg | 80.1 / 71.9 deg | >= 45 deg | schematic |
-| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing (margins configuration) | 82.7 mV | 75.6 mV | 81.3 mV | >= 50 mV | schematic |
-| ota1_offset_sigma (own) | OTA1 input-referred offset, one sigma, 30 draws | 0.607 mV | - | - | <= 1 mV | schematic |
-| comparator_offset (own) | trip point after a +1 and a -1 decision, their mean, 5 samples | - | -4.95 to +0.32 mV | -5.27 to -0.32 mV | within +-15 mV | extracted |
-| comparator_hysteresis (own) | the two trip points' difference, 5 samples | - | -0.029 to +0.059 mV | 0 to +0.029 mV | within +-5 mV | extracted |
-| comparator_decision (own) | clk to the output at 1 mV past the trip point, 5 samples | - | 4.43 to 4.77 ns | 1.92 to 1.97 ns | <= 20 ns | extracted |
+| gain_error_trimmed | gain error at the model's pick, fitted on the whole circuit, 5 samples | -0.242 to -0.103 % | -0.282 to -0.137 % | +0.079 to +0.222 % | within +-1 % | extracted |
+| gain_error_held_cold, _hot (own) | the 27 C pick held at -40 C / 125 C, stage records of 10 cycles, 5 samples | -0.245 to -0.107 % / -0.217 to -0.077 % | - | - | within +-1 % | extracted |
+| gain_error_untrimmed (stretch) | delta at mid code 16, 5 samples | -0.239 to -0.102 % | - | - | within +-2 % | extracted |
+| dc_accuracy | u = 0.3, 256 cycles, 128x128 triangular window, minus u, 5 samples | -0.00056 to +0.00103 FS | -0.00117 to +0.00066 FS | -0.00068 to +0.00127 FS | within +-0.005 FS | extracted |
+| model_agreement | model minus transistors on that windowed mean, 5 samples | -0.000244 to +0.000122 FS | 0 to +0.000366 FS | 0 to +0.000122 FS | within +-0.005 FS | model and extracted |
+| analog_power | mean supply power while converting, 5 samples | 0.403 to 0.422 mW | - | - | <= 1.2 mW | extracted |
+| model_sndr (stretch 68 dB) | -6 dBFS at bin 127 of 2^16, after trim, 5 samples | 72.24 to 73.03 dB | 72.09 to 72.76 dB | 71.86 to 72.67 dB | >= 62 dB | model |
+| model_low_band_noise | leak-free pair under the -6 dBFS tone, 5 samples | -1.08 to +1.57 dB | -0.15 to +2.16 dB | -0.60 to +1.80 dB | within +-6 dB | model |
+| model_low_band_noise_white (own) | the same pair under the white stimulus, 5 samples | -0.32 to +1.76 dB | -0.88 to +2.64 dB | -0.60 to +0.42 dB | within +-6 dB | model |
+| model_sndr_mid (own) | model at mid code, bin 31 of 2^14, a stage record of 20 cycles | 71.64 dB | - | - | >= 62 dB | model |
+| transistor_sndr | whole circuit, -6 dBFS at 5 kHz, 5 x 512 cycles pooled, mid code | 73.37 dB | - | - | >= 62 dB | extracted |
+| startup | output common mode from vcm 25 cycles after the supply ramp | 3.26 mV | 2.49 mV | 4.36 mV | <= 50 mV | extracted |
+| stage2_settling | stage two's largest step to 0.1 %, a held +10 mV before it | - | 75.34 ns | - | <= 150 ns | extracted |
+| ota1_gain, ota2_gain | smallest loaded DC gain over 0 to +-0.65 V | 68.69 dB | 66.08 dB | 69.25 dB | >= 60 dB | extracted (OTA) |
+| ota1/2_gain_fs (own) | the same at +-0.815 V, full scale and three sigma of the comparator's offset | 67.81 dB | 64.87 dB | 66.82 dB | >= 60 dB | extracted (OTA) |
+| (own, crossings) | gain at +-0.815 V, ss and ff at 1.62 V, 125 C (at +-0.65 V: 65.64 and 65.85 dB) | - | 60.67 dB | 60.14 dB | >= 60 dB | extracted (OTA) |
+| ota1/2_phase_margin | smaller of phi1 and phi2 | 67.18 / 70.08 deg | 67.37 / 68.24 deg | 66.86 / 69.51 deg | >= 60 deg | extracted (OTA) |
+| ota1/2_cm_phase_margin | common-mode loop from two current injections and node voltages, smaller phase | 81.87 / 72.75 deg | 82.43 / 74.72 deg | 81.46 / 73.90 deg | >= 45 deg | extracted (OTA) |
+| ota_sat_margin (own) | smallest Vds - Vdsat, OTA and bias, zero swing (margins configuration) | 82.75 mV | 75.57 mV | 81.25 mV | >= 50 mV | schematic |
+| ota1_offset_sigma (own) | OTA1 input-referred offset, one sigma, 30 draws | 0.816 mV | - | - | <= 1 mV | extracted (OTA) |
+| comparator_offset (own) | trip point after a +1 and a -1 decision, their mean, 5 samples | -3.53 to +6.24 mV | -3.62 to +6.33 mV | -3.28 to +5.86 mV | within +-15 mV | extracted |
+| comparator_hysteresis (own) | the two trip points' difference, 5 samples | 0 to +0.029 mV | 0 to +0.029 mV | 0 to +0.029 mV | within +-5 mV | extracted |
+| comparator_decision (own) | clk to the output at 1 mV past the trip point, 5 samples | 2.61 to 2.66 ns | 4.39 to 4.57 ns | 1.90 to 1.95 ns | <= 20 ns | extracted |
 | clkgen_gap_after_delay (own) | delayed phase falls before the other rises, -40 and 125 C | 4.04 ns | 5.44 ns | 3.23 ns | >= 1 ns | extracted |
-| y_setup, y_hold (own) | section 4 | 174.0 / 210.7 ns | 167.3 / 217.3 ns | 178.1 / 206.9 ns | >= 25 ns | extracted |
+| y_setup, y_hold (own) | section 4 | 173.8 / 211.0 ns | 166.8 / 217.8 ns | 178.0 / 207.1 ns | >= 25 ns | extracted |
 | logic_bench, logic_reset | jormash_dig against a reference sinc3 of the model's stream; unknown bits after reset | 0 failures; 0 | - | - | 0 | RTL in Icarus |
 | flow rows | route violations; setup / hold slack at slow (ss_100C_1v60) and fast (ff_n40C_1v95), 5 % derate | 0; +19.92 / +0.825 ns; +19.97 / +0.193 ns | - | - | 0; >= 0 | routed |
 | array_range | the array alone, the smaller range from mid code (trim_array configuration) | 8.69 % | 9.64 % | 7.79 % | >= 6 % | extracted |
@@ -156,9 +157,9 @@ others are the locked specification's.
 
 Beside the rows, run CI's macro bench prints the input-referred noise of stage one as .noise
 estimates (model): OTA1's flicker term kf1/f, with kf1 fitted to the excess over the white floor
-from 100 Hz to 2 kHz (9.1e-12 to 9.5e-12 V^2 at tt over the samples), and the white noise of
+from 100 Hz to 2 kHz (9.8e-12 to 1.04e-11 V^2 at tt over the samples, a flicker corner near 37 kHz), and the white noise of
 both integrators. The 0.1-10 Hz flicker figure extrapolates that fit below the band where it was
-made. The comparator's decision, 1.9-4.8 ns in these runs, sits far inside the phase budget of
+made. The comparator's decision, 1.9-4.6 ns in these runs, sits far inside the phase budget of
 189 ns, and the pick landed on the code of least abs(delta) in all 15 runs.
 
 The following table gives those noise estimates in uV rms, differential, at stage one's input,
@@ -166,41 +167,41 @@ over the five samples of each corner.
 
 | band | part | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 100 Hz to 2 kHz | flicker (fitted) | 5.22-5.33 | 5.15-5.29 | 5.58-5.67 |
-| 100 Hz to 2 kHz | white | 8.17-8.19 | 7.08-7.11 | 9.61-9.63 |
-| 0.1 to 10 Hz | flicker (extrapolated) | 6.48-6.61 | 6.38-6.56 | 6.92-7.03 |
+| 100 Hz to 2 kHz | flicker (fitted) | 5.43-5.59 | 5.39-5.57 | 5.77-5.90 |
+| 100 Hz to 2 kHz | white | 8.12-8.14 | 7.06-7.08 | 9.51-9.53 |
+| 0.1 to 10 Hz | flicker (extrapolated) | 6.73-6.92 | 6.68-6.90 | 7.16-7.32 |
 | 0.1 to 10 Hz | white | 0.59 | 0.51 | 0.69 |
 
 ## 7. Curves
 
-The plots are drawn by `tools/plot_datasheet.py` from run M1 (bench `macro` at tt, nominal)
-and run S1 (bench `settle` at ss_cold), on the circuit of their commit (section 10), before this
-revision's comparator, bias start-up and drawn leaves; they were not drawn again. Thermal noise in
-the model is a .noise estimate.
+The plots are drawn by `tools/plot_datasheet.py` from two of run CI's folders: bench `macro` at
+tt, mismatch sample 1, and bench `settle` at ss_cold, with every drawn leaf extracted. The plot
+tool reads the model's parameters from the macro run's own files and checks each figure that it
+draws against the one the run printed. Thermal noise in the model is a .noise estimate.
 
 ![model spectrum after trim](img/model_spectrum.png)
 
-`img/model_spectrum.png` (model, tt, code 16, -6 dBFS at 4960.9 Hz, everything on; M1): the
-combined stream reads 71.82 dB SNDR and stage one's own stream 49.81 dB.
+`img/model_spectrum.png` (model, tt sample 1, code 16, -6 dBFS at 4960.9 Hz, everything on; CI):
+the combined stream reads 72.25 dB SNDR and stage one's own stream 48.54 dB.
 
 ![delta and low-band noise over the codes](img/trim_codes.png)
 
-`img/trim_codes.png` (block simulations with the extracted array, and the model; tt; M1):
-delta(code) runs from -9.28 % at code 0 to +8.65 % at code 31. Below it the model's leak-free
-low-band noise under the white stimulus is shown against the code, relative to the picked code 16
-(delta -0.042 %); codes 0 and 31 read 23.2 and 22.6 dB above it.
+`img/trim_codes.png` (block simulations with every drawn leaf extracted, and the model; tt
+sample 1; CI): delta(code) runs from -9.48 % at code 0 to +8.45 % at code 31. Below it the
+model's leak-free low-band noise under the white stimulus is shown against the code, relative to
+the picked code 16 (delta -0.239 %); codes 0 and 31 read 24.0 and 23.2 dB above it.
 
 ![SNDR against input level](img/sndr_vs_level.png)
 
-`img/sndr_vs_level.png` (model, tt, code 16, everything on; M1): SNDR peaks at 77.5 dB at 0 dBFS
-and crosses 0 dB at -70.4 dBFS, a dynamic range of 70.4 dB, over the whole input range of
-section 3. Below about -50 dBFS stage one's leak (eps1 about 1.6e-4) lets its idle patterns
-through and the in-band noise rises.
+`img/sndr_vs_level.png` (model, tt sample 1, code 16, everything on; CI): SNDR peaks at 78.1 dB
+at 0 dBFS and crosses 0 dB at -77.5 dBFS, a dynamic range of 77.5 dB, over the whole input range
+of section 3; down to -80 dBFS it follows a slope of one through the -6 dBFS figure within about
+1 dB.
 
 ![stage two's settling step](img/settle_step.png)
 
-`img/settle_step.png` (schematic with the extracted array, ss_cold, code 16; S1): stage two's
-largest step, +0.656 V, settles to 0.1 % in 74.8 ns.
+`img/settle_step.png` (transistors, every drawn leaf extracted, ss_cold, code 16; CI): stage
+two's largest step, +0.658 V, settles to 0.1 % in 75.3 ns.
 
 ## 8. Layout
 
@@ -300,8 +301,8 @@ margin and 127.7 MHz of GBW against 68.72 dB, 68.98 deg and 141.5 MHz on the sch
 - Noise figures are `.noise` estimates, not a periodic noise analysis: kT/C at the typical MIM
   capacitance at every corner, OTA noise integrated from 1 kHz to 10 GHz, and OTA1's flicker
   noise as kf1/f fitted from 100 Hz to 2 kHz; its 0.1-10 Hz figure is an extrapolation.
-- CI took 65 minutes on a clean clone, over the 55 minutes that leave room for a slower machine
-  (pending: ci_time_55).
+- CI took 47 minutes on a clean clone of 238b59f on an 8-core machine, within the 55 minutes
+  that leave room for a machine 2.8 times slower; it was not run on that slower machine.
 - The command benches (macro, tone, model) simulate each extraction's parallel fingers as one
   instance with m = n and the kit's mult = n: the same currents and charges, and one mismatch
   draw over the fingers' whole area in place of n draws; the deck benches simulate the fingers
@@ -325,12 +326,7 @@ Each figure above names one of these runs.
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone: all seven sign-off configurations SIGNOFF PASS (50 of 50 items of the macro's, faults 3 of 3), 15 macro runs, the tone bench; make test 3882 s | 9bc7b80 |
-| M1 | `signoff sim signoff/jormash.toml macro --corner tt,ss_cold,ff_hot --samples 0` | 0d75069 |
-| X1 | `signoff sim crossings/crossings.toml macro --corner C --samples 0`, five crossings | 0d75069 |
-| S1 | `signoff sim signoff/jormash.toml settle --corner ss_cold --samples 0` | 0d75069 |
-| Y1 | `signoff sim signoff/jormash.toml ytiming` (every corner at -40 and 125 C) | f806ea5 |
-| F1 | `bash flow/run.sh` (ORFS sky130hd, CORNERS = slow fast, 5 % derate) | f806ea5 |
+| CI | `.ci/run` on a clean clone: all eight sign-off configurations SIGNOFF PASS (50 of 50 items of the macro's, faults 3 of 3), 15 macro runs, the tone bench; make test 2818 s, 47 minutes in all | 238b59f |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
 | G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | 69cf5d7 |
 | G3 | `signoff run signoff/bias.toml`: SIGNOFF PASS, about 0.17 core-minutes | 45597a6 |
@@ -338,4 +334,6 @@ Each figure above names one of these runs.
 | O1 | `benches/comparator_offset.sp` at tt on G4's extraction (build/signoff/comparator/spec/decide/tt/cells.spice) and on the schematic, no mismatch | 6f91342 |
 | G5 | `signoff run signoff/ota.toml`: SIGNOFF PASS, about 0.8 core-minutes; the schematic figures by `signoff sim signoff/ota.toml ota --schematic` | 8e796d0 |
 
-Commits after 9bc7b80 change documents and add one row to `signoff/pending` (ci_time_55).
+Commits after 238b59f change documents, the plots (drawn again from run CI's folders), the texts
+of the project's own rows in `signoff/jormash.toml` (no limit or figure), the labels of the plot
+tool and the text of the trim table's generator; CI was not run on them again.

@@ -575,7 +575,7 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 
 ## CI time
 
-- **CI took 65 minutes on a clean clone, over the 55-minute budget** (`.ci/run`, commit 9bc7b80,
+- **CI took 65 minutes on a clean clone, over the 55-minute budget** (met since; see below) (`.ci/run`, commit 9bc7b80,
   make test 3882 s, 458 core-minutes against 381 in the run before). Bench macro took 290
   core-minutes against 236, the tone 125 against 121 for fewer cycles (2635 against 2915), the
   comparator offset bench 13. Cause: the held-temperature records (about 5.7 core-minutes a tt
@@ -614,4 +614,16 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   against 2.758 ns, offset -4.39 against -4.35 mV (tt, sample 1, 58 core-seconds alone);
   the held records take 10 cycles at the picked code in place of 20 (tt, sample 1, -40 C:
   gain error -0.0643 % against -0.0728 % at 20 cycles and -0.0696 % at 14; a 10-cycle record
-  took 69 against 95 core-seconds), and bench model's mid-code record likewise.
+  took 69 against 95 core-seconds), and bench model's mid-code record likewise (undone: see
+  the entry above).
+- **CI within 55 minutes** (`.ci/run` on a clean clone of 238b59f: 47 minutes, make test
+  2818 s, every configuration SIGNOFF PASS). The benches took 351 core-minutes against 458 in
+  the run of 9bc7b80: bench macro 222 against 290 (15 runs, 4980 cycles each way), the tone 91
+  against 125 (2635 cycles, 2.07 against 2.86 core-seconds a cycle, 19 minutes of wall time),
+  the macro configuration's other benches 33, the drawn cells' and the margins' configurations
+  5. Of a tt macro run's 16.0 core-minutes, the stage record takes 2.5, the blocks 1.2, the
+  search 0.3, the held records 2.0 and the whole circuit's DC run 9.9 (tt, sample 1, printed by
+  the bench). The saving
+  is the first attempt's (comparator deck once a run, held records of 10 cycles, the leaves'
+  configurations beside the macro's) and the merged fingers of the command benches (the
+  extracted OTA's 100 instances simulated as 28).
