@@ -53,8 +53,9 @@ The leaf cells are `ota`, `bias`, `comparator`, `clkgen`, `tgate`, `tgate_trim` 
   the OTA and bias saturation margins on the schematic). The held logs follow, then each bench's
   core-minutes and cycles (`tools/ci_time.py`) and the open items.
 - Also: `make blocks` (each block's bench, `CORNER=tt`, `ss_cold` or `ff_hot`), `make trim`
-  (bench `macro` at three corners under 20 mismatch samples each, outside CI, about 750
-  core-minutes; it writes `runs/trim.md`), `make logic`, `make flow` (the stock OpenROAD flow on
+  (bench `macro` at three corners under 20 mismatch samples each, outside CI, 826 core-minutes
+  and 107 minutes on 8 cores; it writes `runs/trim.md`, and exits 1 as said in
+  `signoff/pending`), `make logic`, `make flow` (the stock OpenROAD flow on
   the logic, about 2.5 minutes), `make crossings` (every block bench and the macro at the
   crossing corners of `crossings/crossings.toml`; figures in `crossings/README.md`) and
   `python3 tools/plot_datasheet.py` (the datasheet's plots; matplotlib).
@@ -145,6 +146,6 @@ tests run beside the macro's configuration.
 ## Open items
 
 `signoff/pending` lists what stays open, and CI prints it: the tone estimator's scatter against
-+-2 dB and `make trim` on the final circuit. The steps after the specification that are not
++-2 dB, and `make trim`'s exit status (its 60 runs on the final circuit read with no miss). The steps after the specification that are not
 built yet (stage two's capacitor unit, the chopper and the decimation ratios, the drawn stages
 and assembly) are in `doc/design_review.rst` (R27-R29).

@@ -310,8 +310,11 @@ margin and 127.7 MHz of GBW against 68.72 dB, 68.98 deg and 141.5 MHz on the sch
 - The transistor SNDR comes from five records of 512 cycles; its estimator scatters by -2.65 /
   +2.4 dB (5-95 %) on the model's streams of that length, not the +-2 dB that the architecture
   names (pending: tone_scatter_2db).
-- `make trim` (20 samples a corner) was not run on the final circuit; CI's 15 macro runs judge
-  the trim at 5 samples a corner (pending: make_trim).
+- `make trim` (20 samples a corner, `runs/trim.md`, run T1) read 60 runs on the final circuit
+  with no miss: gain error after trim -0.404 to +0.449 %, the pick one code from least
+  abs(delta) in 7 runs (+1 once at tt, -1 six times at ff_hot), DC error -0.00129 to
+  +0.00164 FS (extracted). The command exits 1, since the sign-off tool also asks the tt-only
+  held rows at ss_cold and ff_hot (pending: make_trim).
 - The logic is timed with the kit's slowest sky130_fd_sc_hd view, 100 C at 1.60 V (there is no
   125 C view), and the flow's one typical-RC extraction at both corners. The reset test runs on
   the RTL, not the gate netlist.
@@ -327,6 +330,7 @@ Each figure above names one of these runs.
 | run | command | commit |
 |---|---|---|
 | CI | `.ci/run` on a clean clone: all eight sign-off configurations SIGNOFF PASS (50 of 50 items of the macro's, faults 3 of 3), 15 macro runs, the tone bench; make test 2818 s, 47 minutes in all | 238b59f |
+| T1 | `make trim TRIM_JOBS=10` (tools/make_trim.py: bench macro at tt, ss_cold, ff_hot, 20 samples each; 826 core-minutes), outside CI; exit 2 from make, as in section 9 | ff92a00 |
 | G1 | `signoff run signoff/tgate.toml`: SIGNOFF PASS, about 0.13 core-minutes | 11548ea |
 | G2 | `signoff run signoff/clkgen.toml`: SIGNOFF PASS, about 2.3 core-minutes | 69cf5d7 |
 | G3 | `signoff run signoff/bias.toml`: SIGNOFF PASS, about 0.17 core-minutes | 45597a6 |

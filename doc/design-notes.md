@@ -605,6 +605,13 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   the vcasn track a stub with its port label) and its build redraws the cells; on such a copy
   the OTA's LVS matched and ota1 at tt withheld its gain (common mode 59.2 mV off vcm,
   gain 52.8 dB).
+- **`make trim` exits 1 on the final circuit** (`make trim TRIM_JOBS=10`, commit ff92a00, 826
+  core-minutes, 107 minutes on 8 cores): all 60 runs printed their figures and none missed
+  (`runs/trim.md`), but signoff sim at ss_cold and ff_hot reads every row of bench macro at the
+  corner it is given, the held rows too, which name tt alone and which the bench prints at tt
+  alone; it reports them not measured and exits 1, and `tools/make_trim.py` takes a non-zero exit
+  as a failure. Not fixed: the held rows, or the trim command, need a way to be judged at their
+  own corner alone (pending: make_trim).
 - **CI time, first attempt** (not yet measured on a clean clone when written): the drawn
   cells' configurations and the measurement code's tests run beside the macro's configuration
   (about 3.3 minutes of one core that ran first); bench comparator_offset is gone from the
