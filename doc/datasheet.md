@@ -340,4 +340,5 @@ Each figure above names one of these runs.
 
 Commits after 238b59f change documents, the plots (drawn again from run CI's folders), the texts
 of the project's own rows in `signoff/jormash.toml` (no limit or figure), the labels of the plot
-tool and the text of the trim table's generator; CI was not run on them again.
+tool, the text of the trim table's generator, `runs/trim.md` (run T1) and `signoff/pending`; CI
+was not run on them again.
