@@ -195,8 +195,8 @@ the picked code 16 (delta -0.239 %); codes 0 and 31 read 24.0 and 23.2 dB above 
 
 `img/sndr_vs_level.png` (model, tt sample 1, code 16, everything on; CI): SNDR peaks at 78.1 dB
 at 0 dBFS and crosses 0 dB at -77.5 dBFS, a dynamic range of 77.5 dB, over the whole input range
-of section 3; down to -80 dBFS it follows a slope of one through the -6 dBFS figure within about
-1 dB.
+of section 3; down to -80 dBFS it follows a slope of one through the -6 dBFS figure within
+1.2 dB.
 
 ![stage two's settling step](img/settle_step.png)
 

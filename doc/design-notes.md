@@ -575,8 +575,8 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 
 ## CI time
 
-- **CI took 65 minutes on a clean clone, over the 55-minute budget** (met since; see below) (`.ci/run`, commit 9bc7b80,
-  make test 3882 s, 458 core-minutes against 381 in the run before). Bench macro took 290
+- **CI took 65 minutes on a clean clone, over the 55-minute budget** (met since: see below;
+  `.ci/run`, commit 9bc7b80, make test 3882 s, 458 core-minutes against 381 in the run before). Bench macro took 290
   core-minutes against 236, the tone 125 against 121 for fewer cycles (2635 against 2915), the
   comparator offset bench 13. Cause: the held-temperature records (about 5.7 core-minutes a tt
   run at reltol 1e-4), the offset bench, and whole-circuit cycles about 28 % dearer than in the
@@ -595,10 +595,14 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
 - **A clean clone of e6fae22 failed two sign-off items** (`.ci/run`, make test exit 2; every
   other row of the macro's configuration met, every leaf's configuration SIGNOFF PASS). (1) Bench
   model stopped with "the record does not excite every coefficient": its mid-code record had been
-  cut from 20 to 10 cycles with the held records, but stage two's five coefficients need more
-  steps than the held records' fit of the gain alone; model_sndr_mid then had no value, and the
-  stage-two wiring fault aimed at it could catch nothing. Fix: the mid-code record back at 20
-  cycles (71.64 dB at tt, nominal, 2.6 minutes of one core). (2) The planted OTA fault (the NMOS
+  cut from 20 to 10 cycles with the held records, and over those 10 cycles at 27 C the
+  comparators' decisions left one of stage two's regressors constant or equal to another, so the
+  fit's rank check refused it; model_sndr_mid then had no value, and the stage-two wiring fault
+  aimed at it could catch nothing. Fix: the mid-code record back at 20 cycles (71.64 dB at tt,
+  nominal, 2.6 minutes of one core). The held records fit the same coefficients from 10 cycles
+  at the same code and seed, at -40 and 125 C; they excited every coefficient in the 5 tt
+  samples of CI and the 20 of `make trim`, but a 10-cycle record can meet the same refusal (a
+  held row with no value, which fails the run, never a silent pass). (2) The planted OTA fault (the NMOS
   cascodes' gates on vbn) no longer failed ota1_gain: it patched the schematic, but since the
   OTA's layout key the ota1 bench simulates the extraction of the drawing, which the patch never
   reached. Fix: the fault slips the drawing as well (the cascodes' gate lines on the vbn track,
@@ -625,12 +629,11 @@ Figures: ota1, ota2, settle and startup benches, schematic, `signoff sim` runs
   the entry above).
 - **CI within 55 minutes** (`.ci/run` on a clean clone of 238b59f: 47 minutes, make test
   2818 s, every configuration SIGNOFF PASS). The benches took 351 core-minutes against 458 in
-  the run of 9bc7b80: bench macro 222 against 290 (15 runs, 4980 cycles each way), the tone 91
-  against 125 (2635 cycles, 2.07 against 2.86 core-seconds a cycle, 19 minutes of wall time),
-  the macro configuration's other benches 33, the drawn cells' and the margins' configurations
-  5. Of a tt macro run's 16.0 core-minutes, the stage record takes 2.5, the blocks 1.2, the
-  search 0.3, the held records 2.0 and the whole circuit's DC run 9.9 (tt, sample 1, printed by
-  the bench). The saving
-  is the first attempt's (comparator deck once a run, held records of 10 cycles, the leaves'
-  configurations beside the macro's) and the merged fingers of the command benches (the
-  extracted OTA's 100 instances simulated as 28).
+  the run of 9bc7b80: bench macro 222 against 290 (15 runs, 4980 cycles against 5080), the tone
+  91 against 125 (2635 cycles both, 2.07 against 2.86 core-seconds a cycle, 19 minutes of wall
+  time), the macro configuration's other benches 33, the drawn cells' and the margins'
+  configurations 5. Of a tt macro run's 16.0 core-minutes, the stage record takes 2.5, the
+  blocks 1.2, the search 0.3, the held records 2.0 and the whole circuit's DC run 9.9 (tt,
+  sample 1, printed by the bench). The saving is the first attempt's (comparator deck once a
+  run, held records of 10 cycles, the leaves' configurations beside the macro's) and the merged
+  fingers of the command benches (the extracted OTA's 100 instances simulated as 28).
